@@ -1,4 +1,4 @@
-# Makefile: builds every netlist and layout of Lunt's blocks from source, and runs the tests.
+# Makefile: Lunt's blocks from source, and the tests
 PDK_ROOT ?= /opt/pdk
 PDK := ihp-sg13g2
 export PDK_ROOT PDK
@@ -6,18 +6,26 @@ KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 export KLAYOUT_PATH
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 SIZES := blocks/lunt_vga/hand-sizes.json
+DATASHEET := blocks/lunt_vga/datasheet.yaml
 CELLS := lunt_ota lunt_cmfb
 
-.PHONY: all tables schematic netlist layout extract rules copies test clean
-all: tables netlist layout extract
+.PHONY: all datasheet tables schematic netlist layout extract rules copies test clean
+all: datasheet tables netlist layout extract
+
+# The datasheet must equal the locked limits before anything is sized from it.
+datasheet: build/lunt_vga/datasheet.checked
+build/lunt_vga/datasheet.checked: $(DATASHEET) signoff/vga.limits.toml lunt/datasheet.tcl lunt/number.tcl bin/lunt
+	mkdir -p build/lunt_vga
+	bin/lunt datasheet $(DATASHEET) --limits signoff/vga.limits.toml > $@.tmp
+	mv $@.tmp $@
 
 # gm/ID, triode and rppd tables of the kit's devices (lunt tables); never committed.
 tables: build/tables/index.tsv
-build/tables/index.tsv: lunt/tables.tcl bin/lunt $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models/cornerMOSlv.lib $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models/cornerRES.lib
+build/tables/index.tsv: lunt/tables.tcl lunt/run.tcl bin/lunt $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models/cornerMOSlv.lib $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models/cornerRES.lib
 	bin/lunt tables -j 2 build/tables
 
 schematic: $(CELLS:%=build/lunt_vga/xschem/%.sch)
-build/lunt_vga/xschem/%.sch: lunt/topology/fd_miller/%.sch lunt/topology/fd_miller/%.sym $(SIZES) lunt/xschem.tcl lunt/paths.tcl bin/lunt
+build/lunt_vga/xschem/%.sch: lunt/topology/fd_miller/%.sch lunt/topology/fd_miller/%.sym $(SIZES) build/lunt_vga/datasheet.checked lunt/xschem.tcl lunt/paths.tcl lunt/number.tcl bin/lunt
 	bin/lunt schematic $(SIZES) build/lunt_vga/xschem
 
 netlist: $(CELLS:%=build/netlist/%.spice)

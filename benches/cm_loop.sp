@@ -1,16 +1,9 @@
-lunt_ota with lunt_cmfb: output common mode, common-mode loop gain through a probe at cmc, common-mode step
-* benches/cm_loop.sp prints, at one corner: vocm_v (quiescent output common mode), vcmc_v, idd_total_ua,
-* cm_t0_db (common-mode loop gain at 10 kHz), cm_ugf_mhz and cm_pm_deg (its unity-gain frequency and phase
-* margin), and cm_os_pct (overshoot of the output common mode after a 10 mV step of lunt_cmfb's vcm input).
-*
-* Circuit: lunt_vga's closed loop at its maximum gain around lunt_ota: 4 kohm input resistors and
-* 63.4 kohm feedback resistors (gain 15.85), ideal resistors in this test circuit only; inputs at {vcm};
-* each output loaded by {cload}; iref sunk from a source tied to vdd. lunt_cmfb senses outp and outn
-* against its own vcm input (vcmref, stepped in the transient) and drives lunt_ota's cmc through the probe.
-* Probe (Middlebrook's double injection): Vinj in series from lunt_cmfb's output cmc_fb to lunt_ota's
-* input cmc_ota, Iinj into cmc_ota. Voltage injection: Tv = -v(cmc_fb)/v(cmc_ota); current injection:
-* Ti = i(Vinj)/(1 - i(Vinj)); loop gain T = (Tv Ti - 1)/(Tv + Ti + 2), positive at low frequency for a
-* negative-feedback loop. Phase margin = 180 deg + the phase of T where |T| falls through 1.
+lunt_ota with lunt_cmfb: common-mode loop gain by double injection, and a common-mode step
+* lunt_vga's closed loop at maximum gain (gain 15.85) with ideal resistors. Probe (Middlebrook's double
+* injection): Vinj in series from lunt_cmfb's output cmc_fb to lunt_ota's input cmc_ota, Iinj into cmc_ota.
+* Voltage injection: Tv = -v(cmc_fb)/v(cmc_ota); current injection: Ti = i(Vinj)/(1 - i(Vinj)); loop gain
+* T = (Tv Ti - 1)/(Tv + Ti + 2), positive at low frequency for a negative-feedback loop. Phase margin = 180 deg
+* + the phase of T where |T| falls through 1. The step is 10 mV on lunt_cmfb's vcm input at 1 us.
 * The harness replaces "* lunt:corner" with the corner's models and parameters and each
 * ".include CELL.spice" with the netlist under test (extracted or schematic).
 
@@ -59,7 +52,11 @@ meas ac cm_ugf when tdb=0 fall=1
 meas ac cm_ph find tph when tdb=0 fall=1
 let cm_ugf_mhz = cm_ugf/1e6
 let cm_pm_deg = 180 + cm_ph
-print cm_t0_db cm_ugf_mhz cm_pm_deg
+* meas prints the loop gain at 10 kHz. A second print of it would differ in its digits when negative,
+* and the harness refuses a name printed with two values.
+print cm_ugf_mhz cm_pm_deg
+* The count bounds the transient: a normal run keeps about 3000 time points at every corner.
+stop after 30000
 tran 1n 3u
 let vocm_t = (v(outp) + v(outn))/2
 meas tran cm_before find vocm_t at=0.95u

@@ -27,6 +27,8 @@ xcmfb outp outn vcm cmc iref vdd 0 lunt_cmfb
 
 .control
 set num_threads=1
+* about 2520 time points at tt, ss_hot and ff_cold; ten times that is a run gone wrong
+stop after 25000
 tran 20n 50u uic
 let vocm = (v(outp) + v(outn))/2
 meas tran vocm_v find vocm at=50u

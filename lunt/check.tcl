@@ -1,36 +1,12 @@
-# lunt/check.tcl: package lunt::check, the comparison of predicted figures with simulated ones and the saturation check.
+# lunt/check.tcl: predicted figures against simulated ones, and the saturation check
 #
-# Procs:
-#   compare NAME CORNER PREDICTED SIMULATED TOLERANCE
-#       One figure: ratio = simulated / predicted; pass when |ratio - 1| <= tolerance.
-#       Fails when either value is missing, non-numeric or not finite, when predicted is zero
-#       (no ratio), or when the two have opposite signs (a swapped sense).
-#   line RESULT                  the one line a figure: name, corner, predicted, simulated, ratio, pass|fail, reason
-#   saturation DEVICES VALUES ?MARGIN?
-#       Each MOS device: |vds| - |vdss| >= MARGIN (default 0.05 V). Shorted dummies (drain, gate and
-#       source on one net) are excluded and listed as excluded.
-#   mos_devices TEXT ?CELL?      the MOS instances of a SPICE netlist (schematic or extracted)
-#   read_values TEXT             "name = value" lines of an ngspice run into a dict
-#   predictions FILE CELL CORNER the figures of one cell and corner from hand-predictions.json
-#   corner_header LIMITS CORNER  models, temperature and parameters of one corner of the limits file
-#   run_deck DECK TAG             ngspice on DECK in a run folder of its own: {exit-code output}
-#   run_decks DECKS ?JOBS?        several decks, at most JOBS at once: tag -> {exit-code output}
-#   fill_deck BENCH HEADER NETLISTS  a bench with its corner line and cell includes filled in
-#   corner_runs BENCH LIMITS CORNERS NETLISTS ?JOBS?  one run of a bench at each corner
-#   pm_overshoot_agree PM OS ?TOL?  a phase margin against a step's overshoot (second-order relation)
-#   window VALUE LO HI            a value inside its limits
-#   bench_deck BENCH NETLIST HEADER DEVICES ?INSTANCE?   the run deck of benches/ota_op.sp
-#   device_values DEVICES PRINTED                        each device's printed vds, vdss and id_ua
-#   branch_currents DEVICES VALUES SIGNATURES            currents summed by (drain, gate, source) nets
-#
-# Sign convention of the saturation check (read from PSP 103.6 through OSDI in ngspice 45, tt):
-# PSP prints vds, vdss and ids as magnitudes for both NMOS and PMOS: a PMOS at VSD = 0.6 V prints
-# vds = 0.6, and a device whose drain and source are swapped prints positive values about its
-# effective source. The check uses |vds| - |vdss| for both types, so a model that prints a PMOS's
-# vds and vdss as negative numbers is judged the same way; a vds and a vdss of opposite signs is
-# a contradiction and fails.
+# PSP 103.6 through OSDI in ngspice 45 prints vds, vdss and ids as magnitudes for both NMOS and PMOS, each about
+# the device's effective source. The saturation check therefore uses |vds| - |vdss| for both types, and a vds and
+# a vdss of opposite signs is a contradiction that fails.
 package require Tcl 8.6
 package require json
+source [file join [file dirname [file normalize [info script]]] number.tcl]
+source [file join [file dirname [file normalize [info script]]] run.tcl]
 
 namespace eval lunt::check {
     namespace export compare line saturation mos_devices read_values predictions \
@@ -38,21 +14,8 @@ namespace eval lunt::check {
     variable mos_models {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos}
 }
 
-# A value as a finite double, or an error message in the variable named by errVar.
-# Only decimal numbers are read, as ngspice prints them: hex, NaN, Inf and overflow are refused;
-# a leading zero is read as decimal (010 is ten).
-proc lunt::check::Number {value errVar} {
-    upvar 1 $errVar err
-    set value [string trim $value]
-    if {$value eq ""} { set err "missing"; return "" }
-    if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $value]} {
-        set err "not a number: '$value'"; return ""
-    }
-    if {[scan $value %g x] != 1} { set err "not a number: '$value'"; return "" }
-    if {$x != $x || abs($x) > 1.7976931348623157e308} { set err "not finite: '$value'"; return "" }
-    set err ""
-    return $x
-}
+# The one number reader (lunt/number.tcl).
+interp alias {} lunt::check::Number {} lunt::number
 
 proc lunt::check::compare {name corner predicted simulated tolerance} {
     set result [dict create name $name corner $corner predicted $predicted simulated $simulated \
@@ -258,77 +221,41 @@ print(json.dumps(c[0]))
     return [join $lines \n]
 }
 
-# Runs DECK with ngspice in a run folder of its own (the kit's .spiceinit beside it, PDK=ihp-sg13g2,
-# one ngspice process); returns {exit-code output}. The folder is removed afterwards. A missing tool,
-# kit file or PDK_ROOT is an error.
+# Runs DECK in a run folder of its own; returns {exit-code output reason} as run_decks does.
 proc lunt::check::run_deck {deck tag} {
-    if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
-    if {[auto_execok ngspice] eq ""} { error "ngspice is not on PATH" }
-    set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-    if {![file readable $spiceinit]} { error "the kit's .spiceinit $spiceinit is missing" }
-    set tmp [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
-    set run [file join $tmp lunt_run_[pid]_$tag]
-    file delete -force $run
-    file mkdir $run
-    file copy $spiceinit [file join $run .spiceinit]
-    set f [open [file join $run deck.sp] w]; puts $f $deck; close $f
-    set ::env(PDK) ihp-sg13g2
-    set here [pwd]
-    cd $run
-    set code [catch {exec ngspice -b deck.sp 2>@1} output]
-    cd $here
-    file delete -force $run
-    return [list $code $output]
+    return [dict get [run_decks [dict create $tag $deck] 1] $tag]
 }
 
-# Runs several decks, at most JOBS ngspice processes at once (one thread each), each in a run folder of its
-# own. DECKS is a dict tag -> deck text. Returns a dict tag -> {exit-code output}.
+# Runs several decks (a dict tag => deck text), at most JOBS at once, each in a run folder of its own under TMPDIR
+# that is removed afterwards. Returns a dict tag => {exit-code output reason}: exit-code 0 and reason "" for a run
+# that ended well (lunt/run.tcl).
 proc lunt::check::run_decks {decks {jobs 2}} {
-    variable pending
     variable results
-    if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
-    if {[auto_execok ngspice] eq ""} { error "ngspice is not on PATH" }
-    set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-    if {![file readable $spiceinit]} { error "the kit's .spiceinit $spiceinit is missing" }
-    set ::env(PDK) ihp-sg13g2
+    set spiceinit [lunt::run::prepare]
+    if {![string is integer -strict $jobs] || $jobs < 1} { error "jobs must be a whole number, 1 or more: '$jobs'" }
     set tmp [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
-    set queue [dict keys $decks]
-    set results [dict create]
-    set running 0
-    set here [pwd]
-    while {[llength $queue] || $running} {
-        while {$running < $jobs && [llength $queue]} {
-            set queue [lassign $queue tag]
-            set run [file join $tmp lunt_run_[pid]_$tag]
-            file delete -force $run
-            file mkdir $run
-            file copy $spiceinit [file join $run .spiceinit]
-            set f [open [file join $run deck.sp] w]; puts $f [dict get $decks $tag]; close $f
-            cd $run
-            set pipe [open "|ngspice -b deck.sp 2>@1" r]
-            cd $here
-            fconfigure $pipe -blocking 0
-            set pending($pipe) [list $tag $run ""]
-            fileevent $pipe readable [list lunt::check::Collect $pipe]
-            incr running
-        }
-        vwait lunt::check::results
-        set running [array size pending]
+    set dirs [dict create]
+    dict for {tag deck} $decks {
+        set run [file join $tmp lunt_run_[pid]_$tag]
+        file delete -force $run
+        file mkdir $run
+        file copy $spiceinit [file join $run .spiceinit]
+        set f [open [file join $run deck.sp] w]; puts $f $deck; close $f
+        dict set dirs $tag $run
     }
-    return $results
+    set results [dict create]
+    try {
+        lunt::run::folders $dirs $jobs lunt::check::Ended
+    } finally {
+        dict for {tag run} $dirs { file delete -force $run }
+    }
+    return [dict map {tag deck} $decks { dict get $results $tag }]
 }
 
-proc lunt::check::Collect {pipe} {
-    variable pending
+proc lunt::check::Ended {tag verdict output} {
     variable results
-    lassign $pending($pipe) tag run text
-    append text [read $pipe]
-    if {![eof $pipe]} { set pending($pipe) [list $tag $run $text]; return }
-    fconfigure $pipe -blocking 1
-    set code [catch {close $pipe}]
-    unset pending($pipe)
-    file delete -force $run
-    dict set results $tag [list $code $text]
+    dict set results $tag [list [expr {$verdict ne ""}] $output $verdict]
+    return 1
 }
 
 # A bench with its "* lunt:corner" line replaced by HEADER and each ".include CELL.spice" line by the
@@ -367,9 +294,13 @@ proc lunt::check::corner_runs {bench limits corners netlists {jobs 2}} {
     }
     set out [dict create]
     dict for {corner r} [run_decks $decks $jobs] {
-        lassign $r code output
+        lassign $r code output reason
         set errors [regexp -all -inline -line {^.*\m(?:Error|error)\M.*$} $output]
-        if {[catch {read_values $output} values]} { set values {} }
+        if {$reason ne ""} { lappend errors $reason }
+        if {[catch {read_values $output} values]} {
+            lappend errors $values
+            set values {}
+        }
         dict set out $corner [dict create code $code errors $errors values $values output $output]
     }
     return $out
@@ -452,9 +383,10 @@ proc lunt::check::pm_of_zeta {zeta} {
     return [expr {atan(2.0 * $zeta / sqrt(sqrt(1.0 + 4.0 * $z2 * $z2) - 2.0 * $z2)) * 180.0 / acos(-1)}]
 }
 
-proc lunt::check::zeta_from_pm {pm} {
-    if {![string is double -strict $pm] || $pm <= 0 || $pm >= 180} {
-        error "phase margin '$pm' deg is not a number in (0, 180)"
+proc lunt::check::zeta_from_pm {given} {
+    set pm [Number $given err]
+    if {$err ne "" || $pm <= 0 || $pm >= 180} {
+        error "phase margin '$given' deg is not a number in (0, 180)"
     }
     if {$pm >= [pm_of_zeta 10.0]} { return 10.0 }
     set lo 0.001; set hi 10.0
@@ -475,8 +407,9 @@ proc lunt::check::overshoot_from_pm {pm} {
 # predicts lies within TOLERANCE percentage points of the measured one. Returns a dict: result (pass|fail),
 # predicted, reason. A missing or garbled value fails.
 proc lunt::check::pm_overshoot_agree {pm overshoot {tolerance 10.0}} {
-    foreach {name value} [list pm $pm overshoot $overshoot] {
-        if {[Number $value err] eq ""} {
+    foreach name {pm overshoot} {
+        set $name [Number [set $name] err]
+        if {$err ne ""} {
             return [dict create result fail predicted {} reason "$name: $err"]
         }
     }
@@ -490,7 +423,56 @@ proc lunt::check::pm_overshoot_agree {pm overshoot {tolerance 10.0}} {
 }
 
 # A value inside [LO, HI] (limits inclusive). Returns pass|fail; a missing or garbled value fails.
-proc lunt::check::window {value lo hi} {
-    if {[Number $value err] eq ""} { return fail }
+proc lunt::check::window {given lo hi} {
+    set value [Number $given err]
+    if {$err ne ""} { return fail }
     return [expr {$value >= $lo && $value <= $hi ? "pass" : "fail"}]
+}
+
+# Two measurements of one loop agree when their phase margins lie within PM_TOLERANCE deg of each other, and their
+# unity-gain frequencies and their low-frequency loop gains within RATIO_TOLERANCE, taken as the larger over the
+# smaller less 1 so that the order of the two does not matter. FIRST and SECOND are dicts with pm_deg, ugf (one unit
+# for both) and gain_db. Returns a dict: result (pass|fail) and reason. A missing or garbled value fails.
+proc lunt::check::loops_agree {first second {pm_tolerance 3.0} {ratio_tolerance 0.05}} {
+    foreach name {pm_tolerance ratio_tolerance} {
+        set $name [Number [set $name] err]
+        if {$err ne "" || [set $name] < 0} {
+            return [dict create result fail reason "$name: [expr {$err ne "" ? $err : "negative"}]"]
+        }
+    }
+    foreach which {first second} {
+        set loop [set $which]
+        if {[catch {dict size $loop}]} {
+            return [dict create result fail reason "$which: not a list of names and values"]
+        }
+        foreach key {pm_deg ugf gain_db} {
+            # The raw text goes to Number untouched, because expr would read 010 as eight.
+            set raw ""
+            if {[dict exists $loop $key]} { set raw [dict get $loop $key] }
+            set value [Number $raw err]
+            if {$err ne ""} { return [dict create result fail reason "$which $key: $err"] }
+            dict set $which $key $value
+        }
+        if {[dict get [set $which] ugf] <= 0} {
+            return [dict create result fail reason "$which ugf: not above zero"]
+        }
+    }
+
+    # gaps
+    set pm1 [dict get $first pm_deg]; set pm2 [dict get $second pm_deg]
+    set ugf1 [dict get $first ugf]; set ugf2 [dict get $second ugf]
+    set gain1 [dict get $first gain_db]; set gain2 [dict get $second gain_db]
+    set pm_gap [expr {abs($pm1 - $pm2)}]
+    set ugf_gap [expr {max($ugf1, $ugf2) / min($ugf1, $ugf2) - 1.0}]
+    set gain_gap [expr {pow(10.0, abs($gain1 - $gain2) / 20.0) - 1.0}]
+
+    # verdict
+    set parts [list \
+        [format "phase margin %.2f and %.2f deg, %.2f deg apart (limit %.2f)" $pm1 $pm2 $pm_gap $pm_tolerance] \
+        [format "unity-gain frequency %.5g and %.5g, %.2f %% apart (limit %.2f %%)" \
+            $ugf1 $ugf2 [expr {100.0 * $ugf_gap}] [expr {100.0 * $ratio_tolerance}]] \
+        [format "loop gain %.3f and %.3f dB, %.2f %% apart (limit %.2f %%)" \
+            $gain1 $gain2 [expr {100.0 * $gain_gap}] [expr {100.0 * $ratio_tolerance}]]]
+    set ok [expr {$pm_gap <= $pm_tolerance && $ugf_gap <= $ratio_tolerance && $gain_gap <= $ratio_tolerance}]
+    return [dict create result [expr {$ok ? "pass" : "fail"}] reason [join $parts ", "]]
 }

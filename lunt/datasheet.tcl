@@ -1,27 +1,13 @@
-# lunt/datasheet.tcl: lunt datasheet. Reads a CACE datasheet (YAML, cace_format 5.x) into a dict and refuses a malformed one.
+# lunt/datasheet.tcl: the CACE datasheet reader and its comparison with a locked limits file
 #
-# Three passes, in this order:
-# 1. The strict pass reads the lines. tcllib yaml 0.4.2 accepts a key written twice and a misindented limit
-#    without an error (review finding L4), so this pass refuses them first, with the line. It accepts a subset of
-#    YAML: block mappings indented by 2 spaces a level, `key: value` lines, one-line flow sequences of scalars,
-#    block sequences of scalars, comments on lines of their own. It refuses tabs in the indentation, a key written
-#    twice in one mapping, a line whose indentation matches no open block, a comment after a key or a value,
-#    flow mappings, block scalars, anchors, aliases, tags and carriage returns.
-#    It records the line of every key, so that later refusals can name it.
-# 2. tcllib yaml parses the text. The keys of every mapping it returns must equal, in order, the keys that the
-#    strict pass read for that mapping; a difference is refused as unparsable.
-# 3. The schema: PDK ihp-sg13g2, cace_format 5.x, pins with a direction and a type, conditions, and parameters.
-#    Each parameter is one row of the specification: a figure (bench.variable), exactly one spec entry, a
-#    number as minimum or maximum (a limit), a unit of the list below, a tool, and fail: true on every limit
-#    (binding) or fail: false on every limit (stretch).
-# Each refusal names the file, the line where there is one, and the field (the path of keys), as
-#   FILE:LINE: FIELD: what is wrong
-# Lunt never writes the datasheet: it is opened for reading only. sha256 gives the hash that every output of
-# Lunt carries.
-# Also here: limits_rows reads signoff's limits file (TOML, through python3's tomllib: tcllib has no TOML reader)
-# and compare lists every difference between a datasheet and that file, both ways.
+# tcllib yaml 0.4.2 accepts a key written twice and a misindented limit without an error (review finding L4), so a
+# strict pass over the lines runs first and refuses both with the line. It accepts a small subset of YAML (block
+# mappings indented 2 spaces a level, one-line flow sequences, block sequences of scalars, whole-line comments).
+# tcllib yaml then parses the text, and its keys must equal those the strict pass read. The schema comes last.
+# Every refusal reads FILE:LINE: FIELD: reason.
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] paths.tcl]
+source [file join [file dirname [file normalize [info script]]] number.tcl]
 package require yaml
 package require sha256
 package provide lunt::datasheet 0.1
@@ -43,6 +29,12 @@ namespace eval lunt::datasheet {
     variable parameter_keys {display description figure note unit spec tool conditions variables plot}
     variable spec_keys {display description unit minimum typical maximum}
     variable limit_keys {value fail calculation limit}
+    # Condition keys that hold a number.
+    variable condition_numbers {typical minimum maximum stepsize}
+    # Settings of each tool, as CACE 5 names them.
+    variable tool_keys {
+        ngspice {template format suffix variables collate script script_variables}
+    }
     # Tools Lunt knows, with what each needs: ngspice names its results in variables; magic_area gives these.
     variable area_results {area width height}
     # The python that reads TOML (python 3.11 or later has tomllib).
@@ -73,9 +65,24 @@ proc lunt::datasheet::field {path} {
 
 # The SHA-256 of a file's bytes, in hex. Every output Lunt makes from a datasheet carries it.
 proc lunt::datasheet::sha256 {file} {
-    if {![file isfile $file]} { refuse $file "" "" "no such file" }
-    if {[catch {sha2::sha256 -hex -file $file} hash]} { refuse $file "" "" "cannot be read: $hash" }
-    return $hash
+    readable $file
+
+    # sha2's -file option reads in the background and hangs on a read error, so the bytes are read here.
+    if {[catch {
+        set f [open $file rb]
+        try { set bytes [read $f] } finally { close $f }
+    } message]} {
+        refuse $file "" "" "cannot be read: $message"
+    }
+    return [sha2::sha256 -hex -- $bytes]
+}
+
+# Refuses a path that is no readable file, saying what it is.
+proc lunt::datasheet::readable {file} {
+    if {[file isdirectory $file]} { refuse $file "" "" "a directory, not a file" }
+    if {![file exists $file]} { refuse $file "" "" "no such file" }
+    if {![file isfile $file]} { refuse $file "" "" "not a regular file" }
+    if {![file readable $file]} { refuse $file "" "" "not readable" }
 }
 
 # ---- 1. The strict pass ----------------------------------------------------------------------------------------
@@ -162,7 +169,7 @@ proc lunt::datasheet::check_value {value file line field} {
     if {$c eq "\"" || $c eq "'"} {
         lassign [scalar $value $file $line $field 0] text rest
         trailing $rest $file $line $field
-        return scalar
+        return quoted
     }
     if {[string first " #" $value] >= 0} { no_comment $file $line $field }
     set plain [string trimright $value]
@@ -177,6 +184,7 @@ proc lunt::datasheet::check_value {value file line field} {
 #   mappings: field path => the keys of that mapping in order, for every block mapping (the root is {})
 proc lunt::datasheet::strict {text file} {
     set lines [dict create]
+    set quoted [dict create]
     set mappings [dict create {} {}]
     # Open blocks, innermost last: {indent kind path}; kind is map or seq.
     set stack [list [list 0 map {}]]
@@ -187,6 +195,9 @@ proc lunt::datasheet::strict {text file} {
     foreach raw [split $text \n] {
         incr number
         if {[string first \r $raw] >= 0} { refuse $file $number "" "unparsable YAML: a carriage return (CR) in the line" }
+        if {[regexp {[\x00-\x08\x0b\x0c\x0e-\x1f\x7f]} $raw control]} {
+            refuse $file $number "" [format "unparsable YAML: a control character (0x%02x) in the line" [scan $control %c]]
+        }
         if {![regexp {^([ \t]*)(.*)$} $raw - lead body]} { continue }
         if {$body eq "" || [string index $body 0] eq "#"} {
             if {[string first \t $lead] >= 0 && $body ne ""} { refuse $file $number "" "misindented: a tab in the indentation" }
@@ -275,11 +286,12 @@ proc lunt::datasheet::strict {text file} {
         }
         dict set mappings $bpath [concat $keys [list $key]]
         dict set lines $path $number
-        if {[check_value $value $file $number [field $path]] eq ""} {
-            set pending [list $indent $path $number]
+        switch -- [check_value $value $file $number [field $path]] {
+            "" { set pending [list $indent $path $number] }
+            quoted { dict set quoted $path 1 }
         }
     }
-    return [dict create lines $lines mappings $mappings]
+    return [dict create lines $lines mappings $mappings quoted $quoted]
 }
 
 # ---- 2. tcllib yaml, held to the strict pass's keys -------------------------------------------------------------
@@ -348,6 +360,7 @@ proc lunt::datasheet::mapping {data index file path what} {
 
 proc lunt::datasheet::check_conditions {data index file path} {
     variable condition_keys
+    variable condition_numbers
     dict for {name -} [mapping $data $index $file $path "conditions"] {
         set at [concat $path [list $name]]
         mapping $data $index $file $at "a condition"
@@ -359,7 +372,25 @@ proc lunt::datasheet::check_conditions {data index file path} {
         if {[dict exists $condition enumerate] && ![llength [dict get $condition enumerate]]} {
             refuse $file [line_of $index [concat $at enumerate]] [field [concat $at enumerate]] "an empty enumerate"
         }
+        foreach key $condition_numbers {
+            if {[dict exists $condition $key]} { number_at $data $index $file [concat $at [list $key]] }
+        }
     }
+}
+
+# The number at PATH: a plain finite number, not text in quotes.
+proc lunt::datasheet::number_at {data index file path} {
+    set given [dict get $data {*}$path]
+    set line [line_of $index $path]
+    if {[dict exists $index quoted $path]} {
+        refuse $file $line [field $path] "the value \"$given\" is quoted, so it is text, not a number; write the number without quotes"
+    }
+    if {[dict exists $index mappings $path]} {
+        refuse $file $line [field $path] "a mapping where a number must be"
+    }
+    set value [lunt::number $given err]
+    if {$err ne ""} { refuse $file $line [field $path] "the value is $err" }
+    return [regsub {\.0$} $value {}]
 }
 
 # One parameter, one row. Returns the row: {figure result unit minimum maximum stretch conditions line}.
@@ -416,10 +447,8 @@ proc lunt::datasheet::check_parameter {data index file name} {
         known_keys $data $index $file $lpath $limit_keys "a limit"
         set limit [dict get $entry $which]
         set value [need $data $index $file [concat $lpath value] "the value of the limit"]
-        if {$value eq "any"} continue
-        if {![string is double -strict $value]} {
-            refuse $file [line_of $index [concat $lpath value]] [field [concat $lpath value]] "the value '$value' is not a number or any"
-        }
+        if {$value eq "any" && ![dict exists $index quoted [concat $lpath value]]} continue
+        set value [number_at $data $index $file [concat $lpath value]]
         if {$which eq "typical"} continue
         if {![dict exists $limit fail]} {
             refuse $file [line_of $index $lpath] [field [concat $lpath fail]] "missing: fail: true (binding) or fail: false (stretch)"
@@ -458,6 +487,10 @@ proc lunt::datasheet::check_parameter {data index file name} {
         set settings {}
     }
     set tpath [concat $tpath [list $toolname]]
+    variable tool_keys
+    if {[dict exists $tool_keys $toolname] && [dict exists $index mappings $tpath]} {
+        known_keys $data $index $file $tpath [dict get $tool_keys $toolname] "the $toolname tool's settings"
+    }
     switch -- $toolname {
         ngspice {
             set template [need $data $index $file [concat $tpath template] "the ngspice template"]
@@ -506,7 +539,6 @@ proc lunt::datasheet::read_datasheet {file} {
     variable pin_keys
     variable directions
     variable pin_types
-    if {![file isfile $file]} { refuse $file "" "" "no such file" }
     set hash [sha256 $file]
     if {[catch {
         set f [open $file r]
@@ -581,11 +613,26 @@ proc lunt::datasheet::row_lines {sheet} {
 
 # lunt datasheet FILE: the SHA-256 line, then one line a row.
 proc lunt::datasheet::datasheet_command {args} {
-    if {[llength $args] != 1} { fail "usage: lunt datasheet FILE" }
+    set usage "usage: lunt datasheet FILE ?--limits LIMITS.toml?"
+    if {[llength $args] == 3 && [lindex $args 1] eq "--limits"} {
+        set limits [lindex $args 2]
+    } elseif {[llength $args] != 1} {
+        fail $usage
+    }
     set file [lindex $args 0]
+    if {[string match -* $file]} { fail $usage }
     set sheet [read_datasheet $file]
-    puts "sha256 [dict get $sheet sha256] [shown $file]"
-    foreach line [row_lines $sheet] { puts $line }
+
+    # The whole output is made before any of it is printed.
+    set lines [list "sha256 [dict get $sheet sha256] [shown $file]" {*}[row_lines $sheet]]
+    if {[info exists limits]} {
+        set diffs [compare $sheet [limits_rows $limits]]
+        if {[llength $diffs]} {
+            fail "[shown $file]: [llength $diffs] difference[expr {[llength $diffs] > 1 ? "s" : ""}] from the limits file [shown $limits]: [join $diffs {; }]"
+        }
+        lappend lines "equal to the limits file [shown $limits]: [dict size [dict get $sheet rows]] rows, [llength [dict get $sheet corners]] corners"
+    }
+    puts [join $lines \n]
 }
 
 # ---- The limits file ------------------------------------------------------------------------------------------
@@ -596,7 +643,7 @@ proc lunt::datasheet::datasheet_command {args} {
 #            where the row has none; at is a dict (condition => value).
 proc lunt::datasheet::limits_rows {file} {
     variable python
-    if {![file isfile $file]} { refuse $file "" "" "no such file" }
+    readable $file
     set script {
 import sys, tomllib
 with open(sys.argv[1], "rb") as f:
@@ -629,6 +676,11 @@ print("end")
                     foreach pair [split $at ,] { dict set atdict {*}[split $pair =] }
                 }
                 if {[dict exists $rows $name]} { refuse $file "" spec.$name "a row named twice" }
+                foreach which {min max} {
+                    if {[set $which] eq "-"} continue
+                    lunt::number [set $which] err
+                    if {$err ne ""} { refuse $file "" spec.$name.$which "the limit is $err" }
+                }
                 dict set rows $name [dict create figure $figure \
                     minimum [expr {$min eq "-" ? "" : $min}] maximum [expr {$max eq "-" ? "" : $max}] \
                     unit $unit stretch $stretch at $atdict samples [expr {$samples eq "-" ? "" : $samples}]]

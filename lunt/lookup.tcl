@@ -1,36 +1,21 @@
-# lunt/lookup.tcl: loads the tables of lunt tables and looks up a device's figures at a gm/ID, L and VDS.
+# lunt/lookup.tcl: loads the tables of lunt tables and looks up a device's figures
 #
-# A saturation table (DEVICE.CORNER.TN.sat.tsv) is refused, with the file named, when it is missing, names a kit
-# other than ihp-sg13g2, lacks a header line or a column, holds a field that is not a finite number (a NaN), has a
-# VGS column out of order within a sweep, or repeats a sweep. A triode table (.triode.tsv) is held to the same.
-#
-# lookup DEVICE CORNER TEMP L VDS GM_ID returns a dict of id_w_ua_per_um, gds_id_per_v, ft_hz, cgg_w_ff_per_um,
-# cgd_w_ff_per_um, vgs_v, vdsat_v, sid_w_a2_per_hz_um and sfl_w_a2_per_hz_um:
-# - along each sweep, linear in gm/ID, on the last part of the sweep over which gm/ID falls with VGS (from its
-#   last gm/ID peak to VGS = 1.32 V);
-# - VDS must be one of the table's (0.1, 0.3, 0.6 V): there is no interpolation in VDS. gds/ID is far from linear
-#   in VDS: at 0.45 V, l 1 um, mos_tt, 27 C, the mean of the 0.3 and 0.6 V sweeps is 7 % (NMOS) and 35 % (PMOS) above
-#   a direct op (tests/lookup.test, lookup-vds-not-linear);
-# - between the two table lengths around L, linear in ln L; the positive figures (all but vgs_v and vdsat_v) are
-#   interpolated as ln of the figure, a power law between the two lengths. At l 3 um (between 2 and 4 um), mos_tt,
-#   27 C, linear in L puts fT 38 % above a direct op; the power law is within 1.5 % for every figure
-#   (tests/lookup.test, lookup-direct-nmos-long).
-# A look-up outside a table is an error, never an extrapolation: gm/ID beyond a sweep's range, L or VDS outside the
-# table's, a VDS that is not a table VDS, or a device, corner or temperature with no table loaded.
-#
-# ron_w DEVICE CORNER TEMP L VSB VGS returns R_on x W [ohm um] from the triode tables (review finding L1): linear in
-# VGS and in VSB, a power law in L.
-# The figures per um are those of the tables' finger width (w = 5 um, ng = 1, named in each table's header).
+# A look-up outside a table is an error, never an extrapolation. Along a sweep the figures are linear in gm/ID, on
+# the last part of the sweep over which gm/ID falls with VGS. Between two table lengths the positive figures follow a
+# power law in L: at l 3 um, mos_tt, 27 C, linear in L puts fT 38 % above a direct op, the power law is within 1.5 %
+# (tests/lookup.test, lookup-direct-nmos-long). There is no interpolation in VDS: gds/ID is far from linear in it.
+# The figures per um are those of the tables' finger width, named in each table's header.
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] number.tcl]
 package provide lunt::lookup 0.1
 
 namespace eval lunt::lookup {
     variable kit ihp-sg13g2
-    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     variable header_keys {kit device corner temperature}
     variable sat_columns {l_um vds_v vgs_v gm_id_per_v gds_id_per_v ft_hz id_w_ua_per_um cgg_w_ff_per_um cgd_w_ff_per_um
         vdsat_v sid_w_a2_per_hz_um sfl_w_a2_per_hz_um}
     variable triode_columns {l_um vsb_v vgs_v id_w_ua_per_um ron_w_ohm_um}
+    variable rppd_columns {w_um rsh_ohm_per_sq rhead_ohm}
     # The figures a look-up returns, in this order, and which of them are interpolated as a power law in L.
     variable outputs {id_w_ua_per_um gds_id_per_v ft_hz cgg_w_ff_per_um cgd_w_ff_per_um vgs_v vdsat_v
         sid_w_a2_per_hz_um sfl_w_a2_per_hz_um}
@@ -56,20 +41,15 @@ proc lunt::lookup::clear {} {
     array unset resolved
 }
 
-proc lunt::lookup::key {kind device corner temp} {
-    if {![string is double -strict $temp]} { fail "temperature '$temp' is not a number" }
+proc lunt::lookup::key {kind device corner given} {
+    set temp [lunt::number $given err]
+    if {$err ne ""} { fail "temperature '$given' is $err" }
     return [list $kind $device $corner [format %g $temp]]
-}
-
-# A finite number in a table: digits, an optional fraction and exponent. NaN, inf and text are refused.
-proc lunt::lookup::finite {x} {
-    variable number
-    return [regexp "^$number\$" $x]
 }
 
 # Reads a table file: returns {header-dict columns rows lines}, rows as lists of numbers and lines their line numbers.
 proc lunt::lookup::read_table {file kind required} {
-    variable kit; variable header_keys; variable number
+    variable kit; variable header_keys
     if {![file exists $file]} { fail "$file: no such table file" }
     if {![file isfile $file] || ![file readable $file]} { fail "$file: not a readable file" }
     set f [open $file r]
@@ -109,10 +89,11 @@ proc lunt::lookup::read_table {file kind required} {
         if {[llength $fields] != $ncolumns} {
             fail "$file line $lineno: [llength $fields] fields, the column line names $ncolumns"
         }
-        # Only digits, signs, points and exponents: no NaN, no inf, no hexadecimal, no spaces.
-        if {[regexp {[^-+0-9.eE\t]} $line]} {
+        # Plain lines skip the number reader: it is slow for a million fields.
+        if {[regexp {[^-+0-9.eE\t]|[eE][-+]?[0-9]{3}|[0-9]{17}} $line]} {
             foreach x $fields name $columns {
-                if {![finite $x]} { fail "$file line $lineno: column $name is '$x', not a finite number" }
+                lunt::number $x err
+                if {$err ne ""} { fail "$file line $lineno: column $name is $err" }
             }
         }
         foreach x $fields name $columns {
@@ -213,7 +194,7 @@ proc lunt::lookup::load {file} {
         }
         incr i
     }
-    set table($key) [dict create file $file lengths $lengths vds $vdss logl [lmap l $lengths {expr {log($l)}}]]
+    set table($key) [dict create file $file rows [llength $rows] lengths $lengths vds $vdss logl [lmap l $lengths {expr {log($l)}}]]
     return $key
 }
 
@@ -245,28 +226,96 @@ proc lunt::lookup::load_triode {file} {
         }
         incr i
     }
-    set table($key) [dict create file $file lengths $lengths vsb $vsbs logl [lmap l $lengths {expr {log($l)}}]]
+    set table($key) [dict create file $file rows [llength $rows] lengths $lengths vsb $vsbs logl [lmap l $lengths {expr {log($l)}}]]
     return $key
 }
 
-# Loads every table in DIR (the OUTDIR of lunt tables) that its index.tsv lists. Returns the keys.
+# Loads an rppd table (sheet and head resistance a width). Returns its key {rppd rppd CORNER TEMP}.
+proc lunt::lookup::load_rppd {file} {
+    variable rppd_columns; variable table
+    lassign [read_table $file rppd $rppd_columns] header columns rows lines
+    if {[dict get $header device] ne "rppd"} { fail "$file: the rppd table is for device [dict get $header device]" }
+    set key [key rppd rppd [dict get $header corner] [dict get $header temperature]]
+    if {[info exists table($key)]} { fail "$file: an rppd table of [lrange $key 2 end] is loaded already from [dict get $table($key) file]" }
+    set iw [lsearch -exact $columns w_um]
+    set is [lsearch -exact $columns rsh_ohm_per_sq]
+    set ih [lsearch -exact $columns rhead_ohm]
+    set widths {}
+    set rsh {}
+    set rhead_w {}
+    foreach row $rows lineno $lines {
+        lassign [lmap k [list $iw $is $ih] {lindex $row $k}] w r h
+        foreach name {w_um rsh_ohm_per_sq rhead_ohm} value [list $w $r $h] {
+            if {$value <= 0} { fail "$file line $lineno: $name is $value; it must be positive" }
+        }
+        if {[llength $widths] && $w <= [lindex $widths end]} {
+            fail "$file line $lineno: w_um $w after [lindex $widths end]; the widths must rise"
+        }
+        lappend widths $w
+        lappend rsh $r
+        lappend rhead_w [expr {$h * $w}]
+    }
+    set table($key) [dict create file $file rows [llength $rows] widths $widths rsh $rsh rhead_w $rhead_w]
+    return $key
+}
+
+# rppd's sheet resistance [ohm/sq] and head resistance [ohm] at CORNER, TEMP [C] and width W [um]: the sheet
+# resistance linear in W, the head resistance as rhead x W linear in W (the head scales as 1/W).
+proc lunt::lookup::rppd {corner temp given} {
+    variable table
+    set key [find rppd rppd $corner $temp]
+    set t $table($key)
+    set w [lunt::number $given err]
+    if {$err ne "" || $w <= 0} { fail "w '$given' is not a positive number" }
+    lassign [bracket [dict get $t widths] $w w um [dict get $t file]] i f
+    set values {}
+    foreach name {rsh rhead_w} {
+        set list [dict get $t $name]
+        set a [lindex $list $i]
+        set b [expr {$f == 0 ? $a : [lindex $list $i+1]}]
+        lappend values [expr {$a + $f * ($b - $a)}]
+    }
+    lassign $values rsh rhead_w
+    return [dict create rsh_ohm_per_sq $rsh rhead_ohm [expr {$rhead_w / $w}]]
+}
+
+# Loads every table in DIR (the OUTDIR of lunt tables) that its index.tsv lists, and holds each table's row count
+# to the index's. Returns the keys.
 proc lunt::lookup::load_dir {dir} {
     set index [file join $dir index.tsv]
     if {![file isfile $index]} { fail "$index: no such index; run lunt tables first" }
     set f [open $index r]
     try { set text [read $f] } finally { close $f }
     set keys {}
+    set lineno 0
     foreach line [split [string trimright $text \n] \n] {
+        incr lineno
         if {[string index $line 0] eq "#" || [string match file\t* $line]} continue
-        lassign [split $line \t] file kind
+        set fields [split $line \t]
+        if {[llength $fields] != 6} { fail "$index line $lineno: [llength $fields] fields, not 6 (file kind device corner temperature_c rows)" }
+        lassign $fields file kind device corner temp count
+        set path [file join $dir $file]
         switch -- $kind {
-            sat { lappend keys [load [file join $dir $file]] }
-            triode { lappend keys [load_triode [file join $dir $file]] }
-            rppd {}
-            default { fail "$index: unknown table kind '$kind' for $file" }
+            sat { set key [load $path] }
+            triode { set key [load_triode $path] }
+            rppd { set key [load_rppd $path] }
+            default { fail "$index line $lineno: unknown table kind '$kind' for $file" }
         }
+        if {$key ne [key $kind $device $corner $temp]} {
+            fail "$index line $lineno: lists $file as [list $kind $device $corner $temp], its header says [lrange $key 1 end]"
+        }
+        set loaded [rows_of $key]
+        if {$loaded != $count} { fail "$index line $lineno: lists $count rows for $file, the table has $loaded" }
+        lappend keys $key
     }
+    if {![llength $keys]} { fail "$index: the index lists no table" }
     return $keys
+}
+
+# The number of data rows of a loaded table.
+proc lunt::lookup::rows_of {key} {
+    variable table
+    return [dict get $table($key) rows]
 }
 
 # The loaded table of KIND for DEVICE, CORNER and TEMP; an error names what is unknown.
@@ -283,10 +332,17 @@ proc lunt::lookup::find {kind device corner temp} {
     fail "unknown temperature $temp C for $device at $corner; loaded: [join $temps { }] C"
 }
 
+# An argument as a finite number, read by the one number reader; WHAT names it in the error.
+proc lunt::lookup::argument {value what} {
+    set x [lunt::number $value err]
+    if {$err ne ""} { fail "$what '$value' is $err" }
+    return $x
+}
+
 # The bracket of X in the rising list XS: {index fraction}. Errors outside [first, last].
 proc lunt::lookup::bracket {xs x what unit file} {
     set n [llength $xs]
-    if {![string is double -strict $x]} { fail "$what '$x' is not a number" }
+    set x [argument $x $what]
     if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
         fail "$what = $x $unit is outside the table's [format %g [lindex $xs 0]] .. [format %g [lindex $xs end]] $unit ($file); no extrapolation"
     }
@@ -305,7 +361,7 @@ proc lunt::lookup::at_gm_id {key i j g} {
     if {$k < 0 || $g < [lindex $glist end]} {
         variable table
         set t $table($key)
-        fail "gm/ID = $g /V is outside the sweep's [format %g [lindex $glist end]] .. [format %g [lindex $glist 0]] /V at l = [lindex [dict get $t lengths] $i] um, VDS = [lindex [dict get $t vds] $j] V ([dict get $t file]); no extrapolation"
+        fail "gm/ID = [format %g $g] /V is outside the sweep's [format %g [lindex $glist end]] .. [format %g [lindex $glist 0]] /V at l = [lindex [dict get $t lengths] $i] um, VDS = [lindex [dict get $t vds] $j] V ([dict get $t file]); no extrapolation"
     }
     set g0 [lindex $glist $k]
     if {$g == $g0} { return [lindex $rows $k] }
@@ -315,7 +371,7 @@ proc lunt::lookup::at_gm_id {key i j g} {
 
 # The index of VDS among the table's VDS values; an error when it is none of them (no interpolation in VDS).
 proc lunt::lookup::table_vds {vdss vds file} {
-    if {![string is double -strict $vds]} { fail "VDS '$vds' is not a number" }
+    set vds [argument $vds VDS]
     set j 0
     foreach v $vdss {
         if {abs($v - $vds) <= 1e-9} { return $j }
@@ -334,9 +390,10 @@ proc lunt::lookup::lookup {device corner temp l vds gm_id} {
         set resolved(sat,$device,$corner,$temp) $key
     }
     set t $table($key)
-    if {![string is double -strict $gm_id]} { fail "gm/ID '$gm_id' is not a number" }
+    set gm_id [argument $gm_id gm/ID]
     set j [table_vds [dict get $t vds] $vds [dict get $t file]]
-    if {![string is double -strict $l] || $l <= 0} { fail "l '$l' is not a positive number" }
+    set l [argument $l l]
+    if {$l <= 0} { fail "l '$l' is not a positive number" }
     set lengths [dict get $t lengths]
     if {$l < [lindex $lengths 0] || $l > [lindex $lengths end]} {
         fail "l = $l um is outside the table's [lindex $lengths 0] .. [lindex $lengths end] um ([dict get $t file]); no extrapolation"
@@ -366,7 +423,8 @@ proc lunt::lookup::gm_id_range {device corner temp l vds} {
     set t $table($key)
     set j [table_vds [dict get $t vds] $vds [dict get $t file]]
     set lengths [dict get $t lengths]
-    if {![string is double -strict $l] || $l < [lindex $lengths 0] || $l > [lindex $lengths end]} {
+    set l [argument $l l]
+    if {$l < [lindex $lengths 0] || $l > [lindex $lengths end]} {
         fail "l = $l um is outside the table's [lindex $lengths 0] .. [lindex $lengths end] um ([dict get $t file]); no extrapolation"
     }
     set i [lsearch -bisect -real $lengths $l]
@@ -387,7 +445,8 @@ proc lunt::lookup::ron_w {device corner temp l vsb vgs} {
     set key [find triode $device $corner $temp]
     set t $table($key)
     set file [dict get $t file]
-    if {![string is double -strict $l] || $l <= 0} { fail "l '$l' is not a positive number" }
+    set l [argument $l l]
+    if {$l <= 0} { fail "l '$l' is not a positive number" }
     lassign [bracket [dict get $t lengths] $l l um $file] i -
     lassign [bracket [dict get $t vsb] $vsb VSB V $file] j tb
     set values {}

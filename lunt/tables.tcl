@@ -1,21 +1,12 @@
-# lunt/tables.tcl: lunt tables. Builds the gm/ID, gds/ID and fT tables of sg13_lv_nmos and sg13_lv_pmos, their
-# triode tables (R_on x W, review finding L1) and the rppd sheet and head resistance from ngspice DC sweeps.
-#
-# The plan: one deck for each device, MOS corner and temperature (2 x 5 x 3 = 30 decks) and one deck for each
-# resistor corner and temperature (3 x 3 = 9 decks). Each deck runs in its own run folder OUTDIR/run/DECK/ beside a
-# copy of the kit's .spiceinit, as one ngspice process with one thread (set num_threads=1). At most JOBS decks run
-# at once (option -j, default 2). A MOS deck gives two tables, OUTDIR/DECK.sat.tsv and OUTDIR/DECK.triode.tsv; a
-# resistor deck gives OUTDIR/DECK.tsv. OUTDIR/index.tsv lists every table and is written last.
+# lunt/tables.tcl: gm/ID, triode and rppd tables of the kit's devices from ngspice DC sweeps
 #
 # A MOS deck holds one instance a (L, VDS) pair of the saturation sweep and one a (L, VSB) pair of the triode
-# sweep, all on one swept gate source, so one DC sweep gives every table row of the deck. PMOS decks mirror every
-# voltage; the tables give magnitudes. Op values come from PSP's own output parameters, saved by name and written
-# with wrdata. A parameter the model does not have, an ngspice message not in the known list, a line of wrdata
-# output that does not parse, a NaN, a sweep point off the grid or a parameter that is zero over a whole sweep stops
-# the build with the deck named: no table is written with zeros in place of a value.
-#
-# Output is deterministic to the byte: fixed formats, the plan's order, no dates and no paths.
+# sweep on one swept gate source, so one DC sweep gives every row of the deck's two tables. PMOS decks mirror every
+# voltage and the tables give magnitudes. A parameter the model does not have, an ngspice message not in the known
+# list, an unparsed line, a NaN, a point off the grid or a parameter that is zero over a whole sweep stops the build
+# with the deck named: no table is written with zeros in place of a value.
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] run.tcl]
 package provide lunt::tables 0.1
 
 namespace eval lunt::tables {
@@ -92,9 +83,14 @@ proc lunt::tables::fail {message} {
 }
 
 proc lunt::tables::write_file {path text} {
-    set f [open $path.tmp wb]
-    try { puts -nonewline $f $text } finally { close $f }
-    file rename -force $path.tmp $path
+    if {[catch {
+        set f [open $path.tmp wb]
+        try { puts -nonewline $f $text } finally { close $f }
+        file rename -force $path.tmp $path
+    } message]} {
+        catch {file delete $path.tmp}
+        fail "$path: cannot be written: $message"
+    }
 }
 
 proc lunt::tables::read_file {path} {
@@ -231,95 +227,41 @@ proc lunt::tables::rppd_deck {deck} {
     return [join $lines \n]\n
 }
 
-# The kit's .spiceinit; fails when it is missing.
-proc lunt::tables::spiceinit {} {
-    variable kit
-    global env
-    set path [file join $env(PDK_ROOT) $kit libs.tech ngspice .spiceinit]
-    if {![file isfile $path]} { fail "the kit's .spiceinit is missing: $path (PDK_ROOT=$env(PDK_ROOT))" }
-    return $path
-}
-
-# The ngspice version as `ngspice -v` names it, e.g. ngspice-45.
-proc lunt::tables::ngspice_version {} {
-    if {[auto_execok ngspice] eq ""} { fail "ngspice is not on PATH" }
-    if {[catch {exec ngspice -v 2>@1} out]} { fail "ngspice -v failed: $out" }
-    if {![regexp {\m(ngspice-[0-9][0-9A-Za-z.+-]*)} $out - version]} { fail "ngspice -v names no version: $out" }
-    return $version
-}
-
-# Sets the kit for the ngspice children: PDK is always ihp-sg13g2 here, whatever the caller's environment holds;
-# PDK_ROOT defaults to /opt/pdk.
-proc lunt::tables::set_environment {} {
-    variable kit
-    global env
-    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} { set env(PDK_ROOT) /opt/pdk }
-    set env(PDK) $kit
-}
-
-# Runs the decks in their run folders under RUNDIR, at most JOBS at once, each as one ngspice process. When a deck's
-# run ends well, DONE (a command prefix) is called with the deck and ngspice's output while the other runs go on;
-# its results are returned as a dict deck name => result. Fails, after the running decks end, when a deck exits
-# non-zero, prints a line not in the known list, does not finish, or DONE fails on it; no deck starts after a failure.
+# Runs the decks in their run folders under RUNDIR, at most JOBS at once (lunt/run.tcl). When a deck's run ends
+# well, DONE (a command prefix) is called with the deck and ngspice's output while the other runs go on; its results
+# are returned as a dict deck name => result. Fails, after the running decks end, when a deck exits non-zero, is
+# stopped by a bound, prints a line not in the known list, does not finish, or DONE fails on it; no deck starts
+# after a failure.
 proc lunt::tables::run_decks {rundir decks jobs done} {
     variable run
     array unset run
-    set run(running) 0
-    set run(queue) $decks
     set run(failures) {}
     set run(results) {}
-    set run(started) 0
-    set run(peak) 0
     set run(done) $done
-    while {$run(running) > 0 || ([llength $run(queue)] && ![llength $run(failures)])} {
-        while {$run(running) < $jobs && [llength $run(queue)] && ![llength $run(failures)]} {
-            set deck [lindex $run(queue) 0]
-            set run(queue) [lrange $run(queue) 1 end]
-            start_deck [file join $rundir [dict get $deck name]] $deck
-        }
-        if {$run(running) > $jobs} { fail "internal: $run(running) ngspice processes at once, more than $jobs" }
-        if {$run(running) > 0} { vwait lunt::tables::run(event) }
+    set run(rundir) $rundir
+    set dirs [dict create]
+    foreach deck $decks {
+        set name [dict get $deck name]
+        set run(deck,$name) $deck
+        dict set dirs $name [file join $rundir $name]
     }
+    set stats [lunt::run::folders $dirs $jobs lunt::tables::deck_ended]
+    set run(started) [dict get $stats started]
+    set run(peak) [dict get $stats peak]
     if {[llength $run(failures)]} {
         fail "ngspice failed:\n[join $run(failures) \n]"
     }
     return $run(results)
 }
 
-proc lunt::tables::start_deck {dir deck} {
+# One deck's run has ended: checks it and records its tables. Returns 0 to stop further runs.
+proc lunt::tables::deck_ended {name verdict out} {
     variable run
-    set name [dict get $deck name]
-    set here [pwd]
-    cd $dir
-    try {
-        set chan [open |[list ngspice -b deck.sp 2>@1] rb]
-    } on error {message} {
-        cd $here
-        lappend run(failures) "$name: ngspice did not start: $message"
-        return
-    }
-    cd $here
-    fconfigure $chan -blocking 0
-    set run(out,$name) ""
-    incr run(running)
-    incr run(started)
-    if {$run(running) > $run(peak)} { set run(peak) $run(running) }
-    fileevent $chan readable [list lunt::tables::deck_output $chan $deck $dir]
-}
-
-proc lunt::tables::deck_output {chan deck dir} {
-    variable run
-    set name [dict get $deck name]
-    append run(out,$name) [read $chan]
-    if {![eof $chan]} return
-    fconfigure $chan -blocking 1
-    set status [catch {close $chan} message]
-    set out $run(out,$name)
-    unset run(out,$name)
+    set deck $run(deck,$name)
+    set dir [file join $run(rundir) $name]
     write_file [file join $dir ngspice.out] $out
-    incr run(running) -1
-    if {$status} {
-        lappend run(failures) "$name: ngspice exited with an error ($message); output in [file join $dir ngspice.out]"
+    if {$verdict ne ""} {
+        lappend run(failures) "$name ([file join $dir deck.sp]): $verdict; output in [file join $dir ngspice.out]"
     } elseif {[llength [set unknown [unknown_log_lines $out]]]} {
         lappend run(failures) "$name: ngspice printed lines not in the known list ([file join $dir ngspice.out]):\n  [join [lrange $unknown 0 9] "\n  "]"
     } elseif {![regexp -line {^Note: Simulation executed from \.control section} $out]} {
@@ -329,7 +271,7 @@ proc lunt::tables::deck_output {chan deck dir} {
     } else {
         dict set run(results) $name $result
     }
-    set run(event) 1
+    return [expr {![llength $run(failures)]}]
 }
 
 # Lines of ngspice's output that are not in the known list of a good run (an rppd deck's print lines excepted).
@@ -539,23 +481,29 @@ proc lunt::tables::deck_texts {rundir version deck out} {
 proc lunt::tables::build {outdir jobs {decks {}}} {
     if {![string is integer -strict $jobs] || $jobs < 1} { fail "-j needs a whole number of jobs, 1 or more: '$jobs'" }
     if {![llength $decks]} { set decks [plan] }
-    set_environment
-    set version [ngspice_version]
-    set spiceinit [spiceinit]
+    set spiceinit [lunt::run::prepare]
+    set version [lunt::run::version]
     set rundir [file join $outdir run]
-    file mkdir $outdir
-    file delete -force $rundir
+
     # No table of an earlier run stays behind a failed one.
-    file delete [file join $outdir index.tsv]
-    foreach deck $decks {
-        foreach table [deck_tables $deck] { file delete [file join $outdir [lindex $table 0]] }
+    if {[catch {
+        file mkdir $outdir
+        file delete -force $rundir
+        file delete [file join $outdir index.tsv]
+        foreach deck $decks {
+            foreach table [deck_tables $deck] { file delete [file join $outdir [lindex $table 0]] }
+        }
+        foreach deck $decks {
+            set dir [file join $rundir [dict get $deck name]]
+            file mkdir $dir
+            file copy -force $spiceinit [file join $dir .spiceinit]
+        }
+    } message]} {
+        fail "$outdir: cannot be prepared for the tables: $message"
     }
     foreach deck $decks {
-        set dir [file join $rundir [dict get $deck name]]
-        file mkdir $dir
-        file copy -force $spiceinit [file join $dir .spiceinit]
         set text [expr {[dict get $deck kind] eq "mos" ? [mos_deck $deck] : [rppd_deck $deck]}]
-        write_file [file join $dir deck.sp] $text
+        write_file [file join $rundir [dict get $deck name] deck.sp] $text
     }
     set texts [run_decks $rundir $decks $jobs [list lunt::tables::deck_texts $rundir $version]]
     set index [list "# lunt tables index: every table of the plan and its number of data rows. Generated by lunt/tables.tcl; never committed." \

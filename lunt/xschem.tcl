@@ -1,12 +1,7 @@
-# lunt/xschem.tcl: lunt schematic. Writes each cell's sized xschem schematic from its template and a sizes file.
-#
-# A template (lunt/topology/fd_miller/CELL.sch) is drawn with the kit's symbols. The writer sets, on each kit
-# device, the values of the size attributes below from the sizes file (cells.CELL.devices), adds one note line
-# to the version record, and leaves every other byte of the file as it is. CELL.sym is copied beside it: xschem
-# takes the .subckt port order from that symbol (review finding O1).
-# Also here: the netlist command with the flags that give a real .subckt line, and the port order check.
+# lunt schematic: sized xschem schematics from the fd_miller templates
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] paths.tcl]
+source [file join [file dirname [file normalize [info script]]] number.tcl]
 package require json
 package provide lunt::xschem 0.1
 
@@ -37,9 +32,32 @@ proc lunt::xschem::fail {message} {
 # A path as the messages give it (lunt/paths.tcl).
 interp alias {} lunt::xschem::shown {} lunt::shown
 
-proc lunt::xschem::read_bytes {path} {
-    set f [open $path rb]
-    try { return [read $f] } finally { close $f }
+# The reason a file operation failed, without the path that Tcl puts in front.
+proc lunt::xschem::reason {message options} {
+    set code [dict get $options -errorcode]
+    if {[lindex $code 0] eq "POSIX"} { return [lindex $code 2] }
+    return $message
+}
+
+# Why PATH cannot be read as a file, or "" when it can.
+proc lunt::xschem::not_a_file {path} {
+    if {![file exists $path]} { return "does not exist" }
+    if {[file isdirectory $path]} { return "is a directory, not a file" }
+    if {![file isfile $path]} { return "is not a regular file" }
+    return ""
+}
+
+# The bytes of a file. WHAT names it in the refusal.
+proc lunt::xschem::read_bytes {path what} {
+    set problem [not_a_file $path]
+    if {$problem ne ""} { fail "$what [shown $path] $problem" }
+    if {[catch {
+        set f [open $path rb]
+        try { read $f } finally { close $f }
+    } bytes options]} {
+        fail "$what [shown $path] cannot be read: [reason $bytes $options]"
+    }
+    return $bytes
 }
 
 # Strict JSON check: refuses a duplicate key, trailing text, and anything tcllib's json2dict would let through
@@ -47,16 +65,18 @@ proc lunt::xschem::read_bytes {path} {
 proc lunt::xschem::check_json {text file} {
     set tokens [regexp -all -inline -indices {"(?:[^"\\]|\\.)*"|-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?|true|false|null|[\[\]{}:,]|\S} $text]
     set pos 0
-    json_value $text $tokens pos $file
+    json_value $text $tokens pos $file 0
     if {$pos < [llength $tokens]} {
         json_error $text [lindex $tokens $pos 0] $file "text follows the end of the JSON value"
     }
 }
 
 # Reads one JSON value from token POS on, and leaves POS after it.
-proc lunt::xschem::json_value {text tokens posVar file} {
+# Nesting is limited so that a deep file is refused before it reaches Tcl's recursion limit.
+proc lunt::xschem::json_value {text tokens posVar file depth} {
     upvar 1 $posVar pos
     set token [json_token $text $tokens $pos]
+    if {$depth >= 100} { json_error $text [json_at $text $tokens $pos] $file "the values are nested more than 100 deep" }
     switch -regexp -- $token {
         {^\{$} {
             incr pos
@@ -70,7 +90,7 @@ proc lunt::xschem::json_value {text tokens posVar file} {
                 incr pos
                 if {[json_token $text $tokens $pos] ne ":"} { json_unexpected $text $tokens $pos $file "':' after $key" }
                 incr pos
-                json_value $text $tokens pos $file
+                json_value $text $tokens pos $file [expr {$depth + 1}]
                 set next [json_token $text $tokens $pos]
                 if {$next eq "\}"} { incr pos; return }
                 if {$next ne ","} { json_unexpected $text $tokens $pos $file "',' or '\}'" }
@@ -81,7 +101,7 @@ proc lunt::xschem::json_value {text tokens posVar file} {
             incr pos
             if {[json_token $text $tokens $pos] eq "\]"} { incr pos; return }
             while 1 {
-                json_value $text $tokens pos $file
+                json_value $text $tokens pos $file [expr {$depth + 1}]
                 set next [json_token $text $tokens $pos]
                 if {$next eq "\]"} { incr pos; return }
                 if {$next ne ","} { json_unexpected $text $tokens $pos $file "',' or '\]'" }
@@ -118,9 +138,7 @@ proc lunt::xschem::json_error {text index file message} {
 
 # Reads a sizes file: a dict whose cells.CELL.devices.NAME hold model, nets and sizes.
 proc lunt::xschem::read_sizes {file} {
-    if {![file isfile $file]} { fail "sizes file [shown $file] does not exist" }
-    if {[catch {read_bytes $file} bytes]} { fail "sizes file [shown $file] cannot be read: $bytes" }
-    set text [encoding convertfrom utf-8 $bytes]
+    set text [encoding convertfrom utf-8 [read_bytes $file "sizes file"]]
     check_json $text $file
     if {[catch {json::json2dict $text} sizes]} { fail "sizes file [shown $file] is not valid JSON: $sizes" }
     if {[catch {dict get $sizes cells} cells] || [catch {dict size $cells}]} {
@@ -241,25 +259,28 @@ proc lunt::xschem::template_devices {text file} {
 # b (an rppd's bends) at least 0.
 proc lunt::xschem::value {attribute given where} {
     variable lengths
-    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    set x [lunt::number $given problem]
+    if {$problem ne ""} { fail "$where: $attribute is $problem" }
     if {$attribute in $lengths} {
-        if {![regexp $number $given] || $given <= 0} { fail "$where: $attribute = '$given' is not a length above 0 (um)" }
-        set shortest [expr {double($given)}]
+        # A length too small for a double reads as 0 and is refused here.
+        if {$x <= 0} { fail "$where: $attribute = '$given' is not a length above 0 (um)" }
+        set shortest [expr {double($x)}]
         regsub {\.0$} $shortest {} shortest
         return ${shortest}u
     }
-    if {![regexp $number $given] || $given != round($given)} { fail "$where: $attribute = '$given' is not a whole number" }
-    set count [expr {round($given)}]
-    if {$count < ($attribute eq "b" ? 0 : 1)} { fail "$where: $attribute = $given is too small" }
-    return $count
+    if {$x != round($x)} { fail "$where: $attribute = '$given' is not a whole number" }
+    set least [expr {$attribute eq "b" ? 0 : 1}]
+    if {$x < $least} { fail "$where: $attribute = '$given' is below $least" }
+    return [expr {round($x)}]
 }
 
 # Returns the text of the sized schematic of CELL: the template's text with the size values replaced and the note
 # added. Nothing is written.
 proc lunt::xschem::sized_text {template sizes_file sizes cell} {
     variable symbols
-    if {![file isfile $template]} { fail "template [shown $template] of cell $cell does not exist" }
-    set text [read_bytes $template]
+    set problem [not_a_file $template]
+    if {$problem ne ""} { fail "template [shown $template] of cell $cell $problem" }
+    set text [read_bytes $template template]
     set devices [template_devices $text $template]
     if {![dict exists $sizes cells $cell devices]} { fail "sizes file [shown $sizes_file] has no cell $cell" }
     set given [dict get $sizes cells $cell devices]
@@ -325,21 +346,125 @@ proc lunt::xschem::add_note {text template sizes_file} {
     return "[string range $text 0 $newline]$note\n[string range $text [expr {$newline + 1}] end]"
 }
 
-proc lunt::xschem::write_atomic {path bytes} {
-    set temporary [file join [file dirname $path] .[file tail $path].[pid].tmp]
+# The kind of file at PATH as a message names it, not following a link, or "" when there is none.
+proc lunt::xschem::kind {path} {
+    if {[catch {file lstat $path status}]} { return "" }
+    set names {link "symbolic link" fifo "named pipe" characterSpecial device blockSpecial device}
+    if {[dict exists $names $status(type)]} { return [dict get $names $status(type)] }
+    return $status(type)
+}
+
+# Writes FILES (name => bytes) into OUTDIR, all of them or none. They are written and read back in a temporary
+# folder beside OUTDIR, then moved in. The files they replace are kept aside until every move has succeeded, and
+# are put back when one fails.
+proc lunt::xschem::write_all {outdir files} {
+    set outdir [file normalize $outdir]
+    set parent [file dirname $outdir]
+    set none "so no file was written"
+
+    # Refusals before writing
+    if {[file exists $outdir]} {
+        if {![file isdirectory $outdir]} { fail "[shown $outdir]: is not a directory, $none" }
+        if {![file writable $outdir]} { fail "[shown $outdir]: the directory is read-only, $none" }
+    }
+    dict for {name bytes} $files {
+        set target [file join $outdir $name]
+        set kind [kind $target]
+        if {$kind eq ""} continue
+        if {$kind ne "file"} { fail "[shown $target]: is a $kind, not a file, $none" }
+        if {![file writable $target]} { fail "[shown $target]: is read-only, $none" }
+    }
+
+    # Folders a failed call removes again, outermost first
+    set made {}
+    for {set folder $outdir} {![file exists $folder]} {set folder [file dirname $folder]} {
+        set made [linsert $made 0 $folder]
+    }
+
+    set temporary ""
+    set keep 0
+    set done 0
     try {
-        set f [open $temporary wb]
-        try { puts -nonewline $f $bytes } finally { close $f }
-        file rename -force $temporary $path
-    } on error {message options} {
-        file delete -force $temporary
-        return -options $options $message
+        if {[catch {file mkdir $parent} message options]} {
+            fail "[shown $parent]: cannot be made ([reason $message $options]), $none"
+        }
+        for {set n 0} {$temporary eq ""} {incr n} {
+            if {$n >= 100} { fail "[shown $parent]: holds 100 temporary folders of process [pid], $none" }
+            set folder [file join $parent .[file tail $outdir].lunt-schematic.[pid].$n]
+            if {[kind $folder] ne ""} continue
+            set temporary $folder
+        }
+        if {[catch {file mkdir [file join $temporary new] [file join $temporary old]} message options]} {
+            fail "[shown $temporary]: cannot be made ([reason $message $options]), $none"
+        }
+
+        # Write and read back
+        dict for {name bytes} $files {
+            set path [file join $temporary new $name]
+            if {[catch {
+                set f [open $path wb]
+                try { puts -nonewline $f $bytes } finally { close $f }
+            } message options]} {
+                fail "[shown $path]: cannot be written ([reason $message $options]), $none"
+            }
+            if {[read_bytes $path "temporary file"] ne $bytes} {
+                fail "[shown $path]: reads back other bytes than were written, $none"
+            }
+        }
+        if {[catch {file mkdir $outdir} message options]} {
+            fail "[shown $outdir]: cannot be made ([reason $message $options]), $none"
+        }
+
+        # Move in
+        set steps {}
+        dict for {name bytes} $files {
+            set target [file join $outdir $name]
+            set aside [file join $temporary old $name]
+            lappend steps [list $target $aside 0 0]
+            if {[catch {
+                if {[kind $target] ne ""} {
+                    file rename $target $aside
+                    lset steps end 2 1
+                }
+                file rename [file join $temporary new $name] $target
+                lset steps end 3 1
+            } message options]} {
+                set failure "[shown $target]: cannot be moved into place ([reason $message $options])"
+                set lost [put_back $steps]
+                if {[llength $lost]} {
+                    set keep 1
+                    fail "$failure, and [join $lost {, and }]. The earlier files are kept in [shown [file join $temporary old]]"
+                }
+                fail "$failure, so [shown $outdir] is left as it was"
+            }
+        }
+        set done 1
+    } finally {
+        if {$temporary ne "" && !$keep} { catch {file delete -force $temporary} }
+        if {!$done && !$keep} {
+            foreach folder [lreverse $made] { catch {file delete $folder} }
+        }
     }
 }
 
+# Undoes the moves STEPS ({target aside kept placed}), last first. Returns what could not be put back.
+proc lunt::xschem::put_back {steps} {
+    set lost {}
+    foreach step [lreverse $steps] {
+        lassign $step target aside kept placed
+        if {[catch {
+            if {$placed} { file delete $target }
+            if {$kept} { file rename $aside $target }
+        } message options]} {
+            lappend lost "[shown $target] cannot be put back ([reason $message $options])"
+        }
+    }
+    return $lost
+}
+
 # lunt schematic SIZES OUTDIR ?CELL ...?: writes OUTDIR/CELL.sch and OUTDIR/CELL.sym for each CELL named, or, with
-# none named, for each cell of SIZES that has a template. Every cell is checked before anything is written.
-# Returns the paths written.
+# none named, for each cell of SIZES that has a template. Every cell is checked before anything is written, and
+# the files are written all or none. Returns the paths written.
 proc lunt::xschem::schematic {sizes_file outdir {cells {}} {topodir {}}} {
     if {$topodir eq ""} { set topodir $lunt::xschem::topodir }
     set sizes [read_sizes $sizes_file]
@@ -351,19 +476,23 @@ proc lunt::xschem::schematic {sizes_file outdir {cells {}} {topodir {}}} {
         }
         if {![llength $cells]} { fail "no cell of [shown $sizes_file] has a template in [shown $topodir]" }
     }
-    set outputs {}
+    set files [dict create]
     foreach cell $cells {
+        if {![regexp {^[A-Za-z0-9_][A-Za-z0-9_.-]*$} $cell]} { fail "cell name '$cell' is not a plain file name" }
+        if {[dict exists $files $cell.sch]} continue
         if {![dict exists $sizes cells $cell]} { fail "sizes file [shown $sizes_file] has no cell $cell" }
         set template [file join $topodir $cell.sch]
         set symbol [file join $topodir $cell.sym]
-        if {![file isfile $template]} { fail "template [shown $template] of cell $cell does not exist" }
-        if {![file isfile $symbol]} { fail "symbol [shown $symbol] of cell $cell does not exist" }
-        lappend outputs [file join $outdir $cell.sch] [sized_text $template $sizes_file $sizes $cell]
-        lappend outputs [file join $outdir $cell.sym] [read_bytes $symbol]
+        foreach {what path} [list template $template symbol $symbol] {
+            set problem [not_a_file $path]
+            if {$problem ne ""} { fail "$what [shown $path] of cell $cell $problem" }
+        }
+        dict set files $cell.sch [sized_text $template $sizes_file $sizes $cell]
+        # xschem takes the .subckt port order from the symbol, so the template's symbol goes beside the schematic.
+        dict set files $cell.sym [read_bytes $symbol symbol]
     }
-    file mkdir $outdir
-    foreach {path bytes} $outputs { write_atomic $path $bytes }
-    return [dict keys $outputs]
+    write_all $outdir $files
+    return [lmap name [dict keys $files] {file join $outdir $name}]
 }
 
 # bin/lunt schematic SIZES.json OUTDIR ?CELL ...?
@@ -387,22 +516,25 @@ proc lunt::xschem::netlist {schematic outdir} {
     global env
     if {![info exists env(PDK_ROOT)]} { fail "PDK_ROOT is not set" }
     set rc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech xschem xschemrc]
-    file mkdir $outdir
-    # xschem needs a ~/.xschem folder even in batch mode.
-    if {[info exists env(HOME)]} { file mkdir [file join $env(HOME) .xschem] }
     set out [file join $outdir [file rootname [file tail $schematic]].spice]
-    file delete $out
+    # xschem needs a ~/.xschem folder even in batch mode.
+    set folders [list $outdir]
+    if {[info exists env(HOME)]} { lappend folders [file join $env(HOME) .xschem] }
+    foreach folder $folders {
+        if {[catch {file mkdir $folder} message options]} { fail "[shown $folder]: cannot be made ([reason $message $options])" }
+    }
+    if {[catch {file delete $out} message options]} { fail "[shown $out]: cannot be removed ([reason $message $options])" }
     if {[catch {exec xschem {*}$xschem_flags --rcfile $rc -o $outdir $schematic 2>@1} log]} {
         fail "xschem could not netlist [shown $schematic]: $log"
     }
-    if {![file size $out]} { fail "xschem wrote no netlist $out for [shown $schematic]: $log" }
+    if {![file isfile $out] || ![file size $out]} { fail "xschem wrote no netlist [shown $out] for [shown $schematic]: $log" }
     return $out
 }
 
 # The SPICE lines of a netlist with continuation lines joined.
 proc lunt::xschem::spice_lines {file} {
     set lines {}
-    foreach line [split [encoding convertfrom utf-8 [read_bytes $file]] \n] {
+    foreach line [split [encoding convertfrom utf-8 [read_bytes $file netlist]] \n] {
         set line [string trimright $line \r]
         if {[string index $line 0] eq "+" && [llength $lines]} {
             lset lines end "[lindex $lines end] [string range $line 1 end]"

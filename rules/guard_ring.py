@@ -1,42 +1,37 @@
-# rules/guard_ring.py: Lunt's own layout rule check: every MOS device of a cell lies inside one closed ptap1 ring with Metal1 over it, tied to vss.
-"""Guard ring check for IHP SG13G2 layouts (KLayout Python, product code).
+"""Lunt's guard ring check for IHP SG13G2 layouts.
 
-Documented form (the one tests/guard_ring.test runs for every case):
+Usage, with the kit's KLayout setup or with a Python that has the klayout module:
     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r rules/guard_ring.py -rd gds=PATH -rd cell=NAME
-Second form, with a Python that has the klayout module (tests/guard_ring.test runs it on three cases):
     $PYTHON_EXE rules/guard_ring.py PATH NAME
 
-Layers (layer/datatype): Activ 1/0, GatPoly 5/0, Cont 6/0, Metal1 8/0, Metal1 pin 8/2, Metal1 label 8/25,
-pSD 14/0, NWell 31/0. All shapes of the cell and of its whole hierarchy count.
+Every MOS device of the cell must lie inside one closed ring of ptap diffusion with Metal1 over it, contacted
+and tied to vss. All shapes of the cell's hierarchy count as stored in the file. The script unregisters every
+KLayout library before reading, so the kit does not redraw the PCell cells.
 
-Definitions:
-- device: one polygon of GatPoly AND Activ, that is one gate finger. NMOS outside NWell and PMOS inside
-  NWell both count. A transistor drawn with ng fingers counts as ng devices.
-- island of a device: the polygon of Activ NOT ptap that holds the device's gate (its source and drain).
-- ptap: Activ AND pSD, NOT NWell. Every merge keeps kissing corners apart, so two bars that touch only
-  at a corner are two polygons and close no ring.
-- ring: a ptap polygon with at least one hole. Of several, the ring is the one whose holes hold the most
-  devices (on a tie, the first in KLayout's polygon order). A ring with ptap strips across it between
-  device rows is one polygon with several holes.
-- inside the ring: the device's gate and its island both lie within one hole of the ring. A gap cut
-  through the outer ring opens a hole to the outside; the devices of that hole then lie outside.
-- Metal1 over the ring: Metal1 8/0 AND the ring, merged. The piece of it whose holes hold the most inside
-  devices is the ring's Metal1. Each inside device must lie within one hole of that piece. A cut in the
-  Metal1 across the ring path opens a hole and fails the devices of that hole. A cut in the Metal1 of a
-  strip between two holes joins two holes into one closed hole and fails nothing.
-- contacts: at least one Cont 6/0 lies on the ring under the ring's Metal1.
-- tied to vss: a text "vss" (exactly) on Metal1 label 8/25 or Metal1 pin 8/2 touches a Metal1 8/0
-  polygon that holds the ring's Metal1. A vss label reached only through upper metals is not seen.
+Layers are Activ 1/0, GatPoly 5/0, Cont 6/0, Metal1 8/0, Metal1 pin 8/2, Metal1 label 8/25, pSD 14/0 and
+NWell 31/0. A device is one polygon of GatPoly AND Activ, so a transistor of ng fingers counts ng times, NMOS
+and PMOS alike. Its island is the polygon of Activ NOT ptap that holds its gate. Ptap is Activ AND pSD NOT
+NWell. Merges keep kissing corners apart, so bars that touch only at a corner close no ring.
 
-Output: one line a finding, then one summary line, all on stdout:
+The ring is the ptap polygon with holes whose holes hold the most devices. A device is inside it when its gate
+and island lie within one hole. A gap cut through the ring opens a hole and puts its devices outside.
+
+The ring's Metal1 is the piece of Metal1 AND ring whose holes hold the most inside devices. Each inside device
+must lie within one hole of that piece. At least one Cont must lie under the piece, and a text "vss" on Metal1
+label or pin must touch a Metal1 polygon that holds it. A vss label reached only through upper metals is not
+seen. A Metal1 cut across the ring path fails the devices of the opened hole. A cut in the Metal1 of a strip
+between two holes joins them into one closed hole and fails nothing.
+
+Both picks settle a tie the same way. The lowest candidate wins, then the leftmost, by the bottom and then the
+left edge of its bounding box. Candidates alike in both are compared by the top and right edges of the box, then
+by their outline, so the order of the shapes in the file plays no part.
+
+Each finding is one line on stdout, followed by a summary line:
     guard_ring: CELL: device at (x, y) um lies outside the ring
-    guard_ring: CELL: PASS, N devices inside one ring tied to vss   ("1 device" for one)  (exit 0)
-    guard_ring: CELL: FAIL, K findings                              ("1 finding" for one)  (exit 1)
-A cell with no device fails. A missing GDS, a file that is not a GDS stream, a GDS that KLayout cannot
-read, an unknown cell or missing arguments print one line "guard_ring: error: ..." on stderr (exit 2).
-
-The file's own geometry is judged: the script unregisters every KLayout library before it reads the GDS,
-so the PCell cells stored in the file are not redrawn by the kit's SG13_dev library on reading.
+    guard_ring: CELL: PASS, N devices inside one ring tied to vss      exit 0
+    guard_ring: CELL: FAIL, K findings                                 exit 1
+A cell with no device fails. A missing or unreadable GDS, an unknown cell or a missing argument prints one line
+"guard_ring: error: ..." on stderr and exits with 2.
 """
 import os
 import sys
@@ -115,6 +110,12 @@ def holes_of(polygon):
     return holes
 
 
+def lowest_first(polygon):
+    """Tie order of both picks, by the bottom, left, top and right edge of the bounding box, then the outline."""
+    box = polygon.bbox()
+    return (box.bottom, box.left, box.top, box.right, [(p.x, p.y) for p in polygon.each_point_hull()])
+
+
 def hole_holding(holes, parts):
     """Index of the first hole that holds every polygon of parts, or None."""
     for n, hole in enumerate(holes):
@@ -148,11 +149,9 @@ def check(layout, cell, name):
     def where(device):
         return f"device at ({device[0]:.2f}, {device[1]:.2f}) um"
 
-    # the ring: the ptap polygon with holes that holds the most devices
+    # the ring: most devices, then lowest and leftmost
     best = None
-    for polygon in ptap.each():
-        if polygon.holes() == 0:
-            continue
+    for polygon in sorted((p for p in ptap.each() if p.holes() > 0), key=lowest_first):
         holes = holes_of(polygon)
         inside = [d for d in devices if hole_holding(holes, d[2]) is not None]
         if best is None or len(inside) > len(best[1]):
@@ -170,10 +169,10 @@ def check(layout, cell, name):
         if id(d) not in inside_ids:
             findings.append(f"{where(d)} lies outside the ring")
 
-    # the ring's Metal1: the piece of Metal1 over the ring whose holes hold the most inside devices
+    # the ring's Metal1: most inside devices, then lowest and leftmost
     pieces = (metal1 & ring).merged(True, 0)
     best_piece = None
-    for piece in pieces.each():
+    for piece in sorted(pieces.each(), key=lowest_first):
         holes = holes_of(piece)
         enclosed = [d for d in inside if hole_holding(holes, d[2]) is not None]
         if best_piece is None or len(enclosed) > len(best_piece[1]):

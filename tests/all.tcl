@@ -1,7 +1,7 @@
-# tests/all.tcl: runs every tests/*.test file in its own tclsh and prints the totals last as "N passed, N failed".
-# A skipped test counts as failed: nothing but a row of signoff/pending may be skipped.
-# A test named in tests/misses (a known miss, with its reason) is reported but does not fail the run;
-# a test named there that did not fail fails the run, so that the list stays true.
+# tests/all.tcl: runs every tests/*.test file in its own tclsh and prints "N passed, N failed" last
+#
+# A skipped test counts as failed. A test named in tests/misses is reported and does not fail the run, and a
+# test named there that did not fail does, so that the list stays true.
 set here [file dirname [file normalize [info script]]]
 set misses {}
 if {[file exists $here/misses]} {
@@ -26,6 +26,10 @@ foreach file [lsort [glob -directory $here *.test]] {
         continue
     }
     lassign $totals - t p s f
+    if {$code} {
+        incr failed
+        lappend problems "[file tail $file]: exited non-zero after its totals (a crash or an exit after cleanupTests)"
+    }
     set failednames [regexp -all -inline -line {^==== (\S+) .* FAILED} $out]
     set listed 0
     foreach {- name} $failednames { lappend failedall $name }

@@ -297,7 +297,7 @@ foreach {what old new expected} {
 
     "a limit that is no number"
     "          value: 0.4\n" "          value: 0.4x\n"
-    {*datasheet-minimal-*.yaml:30: parameters.gain_error.spec.gain_err_db.maximum.value: the value '0.4x' is not a number or any}
+    {*datasheet-minimal-*.yaml:30: parameters.gain_error.spec.gain_err_db.maximum.value: the value is not a number: '0.4x'}
 
     "a limit without fail"
     "          value: 0.4\n          fail: true\n" "          value: 0.4\n"
@@ -535,11 +535,186 @@ test datasheet-cli-4 {bin/lunt datasheet refuses each case with exit 1 and the m
 
 test datasheet-cli-5 {bin/lunt datasheet without a file, or with two, is a usage error} -body {
     list [lunt datasheet] [lunt datasheet $sheet_file $sheet_file]
-} -result {{1 {lunt datasheet: usage: lunt datasheet FILE}} {1 {lunt datasheet: usage: lunt datasheet FILE}}}
+} -result {{1 {lunt datasheet: usage: lunt datasheet FILE ?--limits LIMITS.toml?}} {1 {lunt datasheet: usage: lunt datasheet FILE ?--limits LIMITS.toml?}}}
 
 test datasheet-cli-6 {the SHA-256 of a missing file is refused, not an empty hash} -body {
     list [catch {lunt::datasheet::sha256 [file join $tmp absent.yaml]} message] [string match "*absent.yaml: no such file" $message]
 } -result {1 1}
+
+# ---- Numbers, quoted values, tool settings and control characters (issue 9) ----------------------------------
+
+# Runs bin/lunt with stdout and stderr apart; returns {exit-status stdout stderr}.
+proc lunt_streams {args} {
+    global root tmp
+    set err [file join $tmp stderr.txt]
+    set status [catch {exec tclsh [file join $root bin lunt] {*}$args 2> $err} out options]
+    regsub {\n?child process exited abnormally$} $out {} out
+    if {$status} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : $code}]
+    }
+    return [list $status $out [string trim [slurp $err]]]
+}
+
+set n 0
+foreach {what old new expected} {
+    "a NaN minimum"
+    "          value: -0.4\n" "          value: NaN\n"
+    {*:27: parameters.gain_error.spec.gain_err_db.minimum.value: the value is not a number: 'NaN'}
+
+    "an Inf maximum"
+    "          value: 0.4\n" "          value: Inf\n"
+    {*:30: parameters.gain_error.spec.gain_err_db.maximum.value: the value is not a number: 'Inf'}
+
+    "an Infinity maximum"
+    "          value: 0.4\n" "          value: Infinity\n"
+    {*:30: parameters.gain_error.spec.gain_err_db.maximum.value: the value is not a number: 'Infinity'}
+
+    "a maximum of 1e999, which overflows"
+    "          value: 0.4\n" "          value: 1e999\n"
+    {*:30: parameters.gain_error.spec.gain_err_db.maximum.value: the value is not finite: '1e999'}
+
+    "a minimum of -1e999, which overflows"
+    "          value: -0.4\n" "          value: -1e999\n"
+    {*:27: parameters.gain_error.spec.gain_err_db.minimum.value: the value is not finite: '-1e999'}
+
+    "a quoted number as a limit"
+    "          value: 0.4\n" "          value: \"0.4\"\n"
+    {*:30: parameters.gain_error.spec.gain_err_db.maximum.value: the value "0.4" is quoted, so it is text, not a number; write the number without quotes}
+
+    "a quoted any as a limit"
+    "          value: 0.4\n" "          value: 'any'\n"
+    {*:30: parameters.gain_error.spec.gain_err_db.maximum.value: the value "any" is quoted, so it is text, not a number; write the number without quotes}
+
+    "a condition's typical value NaN"
+    "    enumerate: \[tt, ss_hot\]\n" "    enumerate: \[tt, ss_hot\]\n  freq:\n    typical: NaN\n"
+    {*:21: default_conditions.freq.typical: the value is not a number: 'NaN'}
+
+    "a condition's maximum quoted"
+    "    enumerate: \[tt, ss_hot\]\n" "    enumerate: \[tt, ss_hot\]\n  freq:\n    maximum: \"20\"\n"
+    {*:21: default_conditions.freq.maximum: the value "20" is quoted, so it is text, not a number; write the number without quotes}
+
+    "a condition's stepsize 1e999"
+    "    enumerate: \[tt, ss_hot\]\n" "    enumerate: \[tt, ss_hot\]\n  freq:\n    minimum: 1\n    stepsize: 1e999\n"
+    {*:22: default_conditions.freq.stepsize: the value is not finite: '1e999'}
+
+    "an unknown key in the ngspice tool's settings"
+    "        variables: \[gain_err_db\]\n" "        variables: \[gain_err_db\]\n        formt: ascii\n"
+    {*:36: parameters.gain_error.tool.ngspice.formt: 'formt' is not a key of the ngspice tool's settings (known: template, format, suffix, variables, collate, script, script_variables)}
+
+    "a NUL byte in a value"
+    "description: Supply\n" "description: Sup\x00ply\n"
+    {*:10: unparsable YAML: a control character (0x00) in the line}
+
+    "a NUL byte in a key"
+    "    type: ground\n" "    ty\x00pe: ground\n"
+    {*:16: unparsable YAML: a control character (0x00) in the line}
+} {
+    incr n
+    test datasheet-number-$n "refused: $what" -body {
+        try_read [variant $minimal datasheet-number-$n.yaml $old $new]
+    } -match glob -result [list 1 $expected]
+}
+
+test datasheet-number-decimal {a limit written 010 reads as ten, not as octal eight} -body {
+    set copy [variant $minimal datasheet-decimal.yaml "          value: 0.4\n" "          value: 010\n"]
+    dict get [lunt::datasheet::read_datasheet $copy] rows gain_error maximum
+} -result 10
+
+test datasheet-number-just-finite {a maximum of 1.7e308, just under the largest double, is accepted} -body {
+    set copy [variant $minimal datasheet-large.yaml "          value: 40000\n" "          value: 1.7e308\n"]
+    expr {[dict get [lunt::datasheet::read_datasheet $copy] rows area maximum] == 1.7e308}
+} -result 1
+
+test datasheet-cli-nan {bin/lunt datasheet refuses a NaN minimum with one line on stderr, exit 1, nothing on stdout and no stack trace} -body {
+    set copy [variant $minimal datasheet-cli-nan.yaml "          value: -0.4\n" "          value: NaN\n"]
+    lassign [lunt_streams datasheet $copy] status out err
+    list $status $out [llength [split $err \n]] [string match "lunt datasheet: *datasheet-cli-nan.yaml:27: parameters.gain_error.spec.gain_err_db.minimum.value: the value is not a number: 'NaN'" $err]
+} -result {1 {} 1 1}
+
+test datasheet-cli-inf {bin/lunt datasheet refuses a 1e999 maximum with exit 1 and prints no Inf} -body {
+    set copy [variant $minimal datasheet-cli-inf.yaml "          value: 0.4\n" "          value: 1e999\n"]
+    lassign [lunt_streams datasheet $copy] status out err
+    list $status $out [regexp {\mInf\M} $err] [string match "*not finite: '1e999'" $err]
+} -result {1 {} 0 1}
+
+test datasheet-cli-unreadable {a file that gives a read error is refused with the error, and the reader does not hang (sha2's -file reader did)} -body {
+    lassign [lunt_streams datasheet /proc/self/mem] status out err
+    list $status $out [string match "lunt datasheet: /proc/*/mem: cannot be read: *I/O error" $err]
+} -result {1 {} 1}
+
+test datasheet-cli-directory {a directory given as the datasheet is named as a directory} -body {
+    lassign [lunt_streams datasheet $tmp] status out err
+    list $status $out [string match "lunt datasheet: *: a directory, not a file" $err]
+} -result {1 {} 1}
+
+# ---- The comparison with a locked limits file (lunt datasheet --limits) ---------------------------------------
+
+# The datasheet text cut short after its K-th parameter.
+proc cut_after_row {text k} {
+    set at [string first "\nparameters:\n" $text]
+    set starts [regexp -all -inline -indices -line {^  [a-z_]+:$} [string range $text $at end]]
+    if {$k >= [llength $starts]} { error "cut_after_row: only [llength $starts] rows" }
+    set cut [expr {$at + [lindex $starts $k 0]}]
+    return [string range $text 0 [expr {$cut - 1}]]
+}
+
+test datasheet-compare-cli-equal {lunt datasheet --limits accepts the lunt_vga datasheet against the locked limits file} -body {
+    lassign [lunt_streams datasheet $sheet_file --limits $limits_file] status out err
+    list $status [lindex [split $out \n] end] $err
+} -result {0 {equal to the limits file signoff/vga.limits.toml: 14 rows, 7 corners} {}}
+
+test datasheet-compare-cut {the datasheet cut short after each of rows 1 to 13 is refused, naming the first missing row} -body {
+    set text [slurp $sheet_file]
+    set names [dict keys [dict get [lunt::datasheet::read_datasheet $sheet_file] rows]]
+    set got {}
+    for {set k 1} {$k < 14} {incr k} {
+        set copy [spit [file join $tmp datasheet-cut-$k.yaml] [cut_after_row $text $k]]
+        set diffs [differences $copy $limits_file]
+        lappend got [expr {[lindex $diffs 0] eq "row [lindex $names $k]: in the limits file, not in the datasheet" && [llength $diffs] == 14 - $k}]
+    }
+    set got
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+test datasheet-compare-cli-cut {bin/lunt datasheet --limits refuses the datasheet cut short after its first row, with one line and exit 1} -body {
+    set copy [spit [file join $tmp datasheet-cut-cli.yaml] [cut_after_row [slurp $sheet_file] 1]]
+    lassign [lunt_streams datasheet $copy --limits $limits_file] status out err
+    list $status $out [llength [split $err \n]] [string match "lunt datasheet: *datasheet-cut-cli.yaml: 13 differences from the limits file signoff/vga.limits.toml: row gain_step: in the limits file, not in the datasheet; *" $err]
+} -result {1 {} 1 1}
+
+test datasheet-compare-sign {a limit with its sign swapped is refused: gain_error's minimum -0.4 written 0.4, thd's maximum -60 written 60} -body {
+    set a [variant $sheet_file sign-1.yaml "          value: -0.4\n" "          value: 0.4\n"]
+    set b [variant $sheet_file sign-2.yaml "          value: -60\n" "          value: 60\n"]
+    list [differences $a $limits_file] [differences $b $limits_file]
+} -result {{{row gain_error: minimum: datasheet 0.4, limits file -0.4}} {{row thd: maximum: datasheet 60, limits file -60}}}
+
+test datasheet-compare-tiny {a limit off by one part in a million is refused: 20 written 20.00002} -body {
+    differences [variant $sheet_file tiny.yaml "          value: 20\n" "          value: 20.00002\n"] $limits_file
+} -result {{row input_noise: maximum: datasheet 20.00002, limits file 20}}
+
+test datasheet-compare-cli-stretch {bin/lunt datasheet --limits refuses a stretch row made binding} -body {
+    set text [slurp $sheet_file]
+    set at [string first "  area:\n" $text]
+    set text [string replace $text $at end [string map {"fail: false" "fail: true"} [string range $text $at end]]]
+    set copy [spit [file join $tmp stretch-cli.yaml] $text]
+    lassign [lunt_streams datasheet $copy --limits $limits_file] status out err
+    list $status $out [string match "*1 difference from the limits file signoff/vga.limits.toml: row area: stretch: datasheet 0, limits file 1" $err]
+} -result {1 {} 1}
+
+test datasheet-compare-cli-extra {bin/lunt datasheet --limits refuses a limits file that lacks a row of the datasheet} -body {
+    set copy [spit [file join $tmp extra.toml] [drop_spec [slurp $limits_file] psrr]]
+    lassign [lunt_streams datasheet $sheet_file --limits $copy] status out err
+    list $status $out [string match "*1 difference from the limits file *extra.toml: row psrr: in the datasheet, not in the limits file" $err]
+} -result {1 {} 1}
+
+test datasheet-compare-nan-limits {a limits file with max = nan is refused, not compared} -body {
+    set copy [spit [file join $tmp nan.toml] [string map {"max = 20\n" "max = nan\n"} [slurp $limits_file]]]
+    list [catch {lunt::datasheet::limits_rows $copy} message] [string match "*spec.input_noise.max: the limit is not a number: 'nan'" $message]
+} -result {1 1}
+
+test datasheet-cli-usage {bin/lunt datasheet with --limits but no file after it, or an unknown option, is a usage error} -body {
+    list [lunt_streams datasheet $sheet_file --limits] [lunt_streams datasheet $sheet_file --limit $limits_file]
+} -result {{1 {} {lunt datasheet: usage: lunt datasheet FILE ?--limits LIMITS.toml?}} {1 {} {lunt datasheet: usage: lunt datasheet FILE ?--limits LIMITS.toml?}}}
 
 file delete -force $tmp
 cleanupTests

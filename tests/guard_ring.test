@@ -1,12 +1,4 @@
-# tests/guard_ring.test: rules/guard_ring.py, Lunt's own guard ring check, on the built lunt_ota, on edited copies of it and on test-made layouts.
-# Every check run uses the documented form, klayout -zz -r rules/guard_ring.py -rd gds=PATH -rd cell=NAME, with
-# KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout; guard_ring-1.2, -2.2 and -2.3 run the second form,
-# $PYTHON_EXE rules/guard_ring.py PATH NAME, as well. tests/guard_ring_edit.py (test code) writes every copy and
-# every test-made layout into a temporary folder; nothing under build/ is changed. The cases on lunt_ota need
-# build/gds/lunt_ota.gds (make layout) and fail with that message when it is missing.
-# The check runs go two at a time (a fixed count) to keep this file under 90 s on 2 cores; each KLayout run
-# has a temporary folder of its own.
-# Run alone: tclsh tests/guard_ring.test
+# tests/guard_ring.test: rules/guard_ring.py on the built lunt_ota, on edited copies and on test-made layouts
 package require tcltest 2
 namespace import ::tcltest::*
 
@@ -87,7 +79,9 @@ proc findings {output} {
 }
 
 # ---- make every copy and test-made layout, then run every check ----
-set demos {demo demo_gap_1um demo_gap_10nm demo_corner demo_m1cut_10nm demo_label_off demo_rings_1_2 demo_rings_2_1 demo_no_device demo_one_cont demo_no_cont}
+set demos {demo demo_gap_1um demo_gap_10nm demo_corner demo_m1cut_10nm demo_label_off demo_rings_1_2 demo_rings_2_1 demo_no_device demo_one_cont demo_no_cont
+    demo_m1_split_1_2 demo_m1_split_2_1 demo_rings_tie_tall_left demo_rings_tie_tall_right demo_m1_split_tie_wide_left
+    demo_m1_split_tie_wide_right demo_m1_split_tie_thin_left demo_m1_split_tie_thin_right}
 set copies {gap m1cut m1strip noring move nolabel pcell_activ}
 set made_demos [catch {edits $demos} demos_note]
 set made_copies [expr {[file exists $built] ? [catch {edits [concat count $copies] $built} copies_note] : 2}]
@@ -278,6 +272,58 @@ test guard_ring-8.10 {a ring that keeps one Cont under its Metal1 passes} -body 
 test guard_ring-8.11 {a ring with no Cont fails} -body {
     got demo_no_cont
 } -result {1 {guard_ring: guard_demo: the ring holds no Cont 6/0 under its Metal1
+guard_ring: guard_demo: FAIL, 1 finding}}
+
+# One ring with a ptap strip across it makes two holes. A 0.2 um cut along the middle of the strip and through the
+# bars above and below it splits the ring's Metal1 into two closed loops, one a hole, each with Cont and a vss
+# label. All devices lie inside the ring, so the only finding is the Metal1 one. Left hole 4 um wide for one
+# device, 7 um for two; tests/guard_ring_edit.py draws them.
+test guard_ring-8.12 {Metal1 split into two loops, 1 device left and 2 right: the left device fails} -body {
+    got demo_m1_split_1_2
+} -result {1 {guard_ring: guard_demo: device at (1.41, 2.00) um lies inside the ring's diffusion but outside a closed loop of its Metal1
+guard_ring: guard_demo: FAIL, 1 finding}}
+
+test guard_ring-8.13 {Metal1 split into two loops, 2 devices left and 1 right: the right device fails} -body {
+    got demo_m1_split_2_1
+} -result {1 {guard_ring: guard_demo: device at (9.19, 2.00) um lies inside the ring's diffusion but outside a closed loop of its Metal1
+guard_ring: guard_demo: FAIL, 1 finding}}
+
+# Two rings of one device each tie, and the ring with the lowest bounding box wins. The tall ring reaches 1 um
+# below and above the short one. KLayout 0.30.8 yields these merged polygons by their top edge, so taking the first
+# in its order would pick the short ring in both placements.
+test guard_ring-8.14 {tied rings, the tall one left and lower: the device of the short right ring fails} -body {
+    got demo_rings_tie_tall_left
+} -result {1 {guard_ring: guard_demo: device at (10.96, 2.00) um lies outside the ring
+guard_ring: guard_demo: FAIL, 1 finding}}
+
+test guard_ring-8.15 {tied rings, the tall one right and lower: the device of the short left ring fails} -body {
+    got demo_rings_tie_tall_right
+} -result {1 {guard_ring: guard_demo: device at (1.41, 2.00) um lies outside the ring
+guard_ring: guard_demo: FAIL, 1 finding}}
+
+# Two Metal1 loops of one device each tie, split as in guard_ring-8.12. With holes 7 um and 4 um wide both loops
+# have the same bottom edge, and the left loop wins.
+test guard_ring-8.16 {tied Metal1 loops, the wide hole left: the device of the right hole fails} -body {
+    got demo_m1_split_tie_wide_left
+} -result {1 {guard_ring: guard_demo: device at (9.19, 2.00) um lies inside the ring's diffusion but outside a closed loop of its Metal1
+guard_ring: guard_demo: FAIL, 1 finding}}
+
+test guard_ring-8.17 {tied Metal1 loops, the wide hole right: the device of the right hole fails} -body {
+    got demo_m1_split_tie_wide_right
+} -result {1 {guard_ring: guard_demo: device at (6.19, 2.00) um lies inside the ring's diffusion but outside a closed loop of its Metal1
+guard_ring: guard_demo: FAIL, 1 finding}}
+
+# Both holes 4 um wide, and one loop thinned to the inner half of the bottom and top bars, 0.3 um above the other
+# loop's bottom edge and below its top edge. The full loop wins on either side, where KLayout's order by the top
+# edge would give the thinned loop.
+test guard_ring-8.18 {tied Metal1 loops, the thinned one left: the device of the left hole fails} -body {
+    got demo_m1_split_tie_thin_left
+} -result {1 {guard_ring: guard_demo: device at (1.41, 2.00) um lies inside the ring's diffusion but outside a closed loop of its Metal1
+guard_ring: guard_demo: FAIL, 1 finding}}
+
+test guard_ring-8.19 {tied Metal1 loops, the thinned one right: the device of the right hole fails} -body {
+    got demo_m1_split_tie_thin_right
+} -result {1 {guard_ring: guard_demo: device at (6.19, 2.00) um lies inside the ring's diffusion but outside a closed loop of its Metal1
 guard_ring: guard_demo: FAIL, 1 finding}}
 
 file delete -force $tmp

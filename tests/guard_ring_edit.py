@@ -25,6 +25,16 @@
 #   demo_label_off   no label on the ring; a vss label on a Metal1 box 2 um left of the ring instead
 #   demo_rings_1_2   two rings side by side: one nmos in the left ring, two in the right
 #   demo_rings_2_1   the same with the rings exchanged: two in the left ring, one in the right
+#   demo_m1_split_1_2   one ring with a ptap1 strip across it, one nmos in the left hole and two in the right;
+#                    a 0.2 um cut along the strip's middle splits the ring's Metal1 into two loops, each with a vss label
+#   demo_m1_split_2_1   the same with two nmos left and one right
+#   demo_rings_tie_tall_left   two rings of one nmos each, the left ring 1 um taller below and above
+#   demo_rings_tie_tall_right  the same with the tall ring right
+#   demo_m1_split_tie_wide_left   Metal1 split as above, one nmos a hole, the left hole 7 um wide, the right 4 um
+#   demo_m1_split_tie_wide_right  the same, 4 um left and 7 um right
+#   demo_m1_split_tie_thin_left   Metal1 split, one nmos a hole, the left loop keeps only the inner half of the
+#                    Metal1 over the bottom and top bars
+#   demo_m1_split_tie_thin_right  the same with the right loop thinned
 #   demo_no_device   one ring and no nmos
 #   demo_one_cont    flattened, then every Cont on the ring removed but the one with the lowest (x, y)
 #   demo_no_cont     flattened, then every Cont on the ring removed
@@ -150,7 +160,7 @@ def edit_copy(src, name, edit, path):
     return note
 
 
-def demo(path, rings=(1,), bar_dx=0.0, bar_dy=0.0, m1_cut=0.0, label="ring", ring_conts=None):
+def demo(path, rings=(1,), bar_dx=0.0, bar_dy=0.0, m1_cut=0.0, m1_split=False, label="ring", ring_conts=None):
     ly = pya.Layout()
     ly.dbu = 0.001
     ly.technology_name = "sg13g2"
@@ -169,32 +179,72 @@ def demo(path, rings=(1,), bar_dx=0.0, bar_dy=0.0, m1_cut=0.0, label="ring", rin
     def m1box(x1, y1, x2, y2):
         top.shapes(m1).insert(pya.Box(um(x1), um(y1), um(x2), um(y2)))
 
-    x0, h, first = 0.0, 5.0, True
-    for count in rings:
-        w = max(4.0, 3.0 * count + 1.0)
-        bar(x0 - RING, -RING, w + 2 * RING, RING)
-        bar(x0 - RING, h, w + 2 * RING, RING)
-        bar(x0 - RING, 0.0, RING, h)
-        bar(x0 + w + (bar_dx if first else 0.0), bar_dy if first else 0.0, RING, h)
-        m1box(x0 - RING + 0.09, -RING + 0.09, x0 + w + RING - 0.09, -0.09)
-        m1box(x0 - RING + 0.09, h + 0.09, x0 + w + RING - 0.09, h + RING - 0.09)
-        m1box(x0 - RING + 0.09, -RING + 0.09, x0 - 0.09, h + RING - 0.09)
-        m1box(x0 + w + 0.09, -RING + 0.09, x0 + w + RING - 0.09, h + RING - 0.09)
-        for i in range(count):
-            place(nmos, x0 + 1.0 + 3.0 * i, 1.5)
+    def vss(x, y):
+        top.shapes(ly.layer(*L_M1LABEL)).insert(pya.Text("vss", pya.Trans(um(x), um(y))))
+
+    x0, first = 0.0, True
+    cuts = pya.Region()
+    for spec in rings:
+        spec = {"holes": (spec,)} if isinstance(spec, int) else spec
+        counts = spec["holes"]
+        widths = spec.get("widths", [max(4.0, 3.0 * count + 1.0) for count in counts])
+        y0, y1 = -spec.get("stretch", 0.0), 5.0 + spec.get("stretch", 0.0)
+        starts = [x0 + sum(widths[:i]) + RING * i for i in range(len(widths))]
+        right = starts[-1] + widths[-1]
+
+        # outer bars, strips and their Metal1
+        bar(x0 - RING, y0 - RING, right - x0 + 2 * RING, RING)
+        bar(x0 - RING, y1, right - x0 + 2 * RING, RING)
+        bar(x0 - RING, y0, RING, y1 - y0)
+        bar(right + (bar_dx if first else 0.0), y0 + (bar_dy if first else 0.0), RING, y1 - y0)
+        m1box(x0 - RING + 0.09, y0 - RING + 0.09, right + RING - 0.09, y0 - 0.09)
+        m1box(x0 - RING + 0.09, y1 + 0.09, right + RING - 0.09, y1 + RING - 0.09)
+        m1box(x0 - RING + 0.09, y0 - RING + 0.09, x0 - 0.09, y1 + RING - 0.09)
+        m1box(right + 0.09, y0 - RING + 0.09, right + RING - 0.09, y1 + RING - 0.09)
+        for x in starts[1:]:
+            bar(x - RING, y0, RING, y1 - y0)
+            m1box(x - RING + 0.09, y0 - RING + 0.09, x - 0.09, y1 + RING - 0.09)
+            middle = x - RING / 2
+            cuts += pya.Region(pya.Box(um(middle - 0.1), um(y0 - RING - 0.3), um(middle + 0.1), um(y1 + RING + 0.3)))
+        if "thin" in spec:
+            n = spec["thin"]
+            left = starts[n] - (RING / 2 if n > 0 else RING + 0.3)
+            end = starts[n] + widths[n] + (RING / 2 if n < len(widths) - 1 else RING + 0.3)
+            cuts += pya.Region(pya.Box(um(left), um(y0 - RING - 0.3), um(end), um(y0 - RING / 2)))
+            cuts += pya.Region(pya.Box(um(left), um(y1 + RING / 2), um(end), um(y1 + RING + 0.3)))
+
+        # devices
+        for x, count in zip(starts, counts):
+            for i in range(count):
+                place(nmos, x + 1.0 + 3.0 * i, 1.5)
+
+        # labels and cuts
         if label == "ring":
-            top.shapes(ly.layer(*L_M1LABEL)).insert(pya.Text("vss", pya.Trans(um(x0 - RING / 2), um(h / 2))))
+            vss(x0 - RING / 2, (y0 + y1) / 2)
+            if m1_split:
+                vss(right + RING / 2, (y0 + y1) / 2)
         if first and label == "off":
             m1box(x0 - RING - 3.0, 1.0, x0 - RING - 2.0, 2.0)
-            top.shapes(ly.layer(*L_M1LABEL)).insert(pya.Text("vss", pya.Trans(um(x0 - RING - 2.5), um(1.5))))
+            vss(x0 - RING - 2.5, 1.5)
         if first and m1_cut > 0:
             top.flatten(-1, True)
-            xc = x0 + w / 2
-            cut = pya.Region(pya.Box(um(xc - m1_cut / 2), um(-RING - 0.3), um(xc + m1_cut / 2), um(0.1)))
+            xc = x0 + (right - x0) / 2
+            cut = pya.Region(pya.Box(um(xc - m1_cut / 2), um(y0 - RING - 0.3), um(xc + m1_cut / 2), um(y0 + 0.1)))
             subtract(ly, top, L_M1, cut)
             subtract(ly, top, L_M1PIN, cut)
         first = False
-        x0 += w + 2 * RING + 4.0
+        x0 = right + 2 * RING + 4.0
+
+    # A 0.2 um cut along each strip's middle, through the bars above and below it, splits the ring's Metal1
+    # into one closed loop a hole. A thinned loop keeps only the inner half of the Metal1 over the bottom and top
+    # bars. Every Cont the cuts touch goes with them.
+    if m1_split:
+        top.flatten(-1, True)
+        subtract(ly, top, L_M1, cuts)
+        subtract(ly, top, L_M1PIN, cuts)
+        conts = top.shapes(ly.layer(*L_CONT))
+        for sh in [sh for sh in conts.each() if not pya.Region(sh.polygon).interacting(cuts).is_empty()]:
+            conts.erase(sh)
     if ring_conts is not None:
         top.flatten(-1, True)
         ptap = ptap_of(ly, top)
@@ -204,8 +254,8 @@ def demo(path, rings=(1,), bar_dx=0.0, bar_dy=0.0, m1_cut=0.0, label="ring", rin
         for sh in on_ring[ring_conts:]:
             shapes.erase(sh)
     ly.write(path)
-    return (f"rings {list(rings)}, right bar moved ({bar_dx}, {bar_dy}) um, Metal1 cut {m1_cut} um, label {label}, "
-            f"Cont on the ring {'all' if ring_conts is None else ring_conts}")
+    return (f"rings {list(rings)}, right bar moved ({bar_dx}, {bar_dy}) um, Metal1 cut {m1_cut} um, "
+            f"Metal1 split {m1_split}, label {label}, Cont on the ring {'all' if ring_conts is None else ring_conts}")
 
 
 DEMOS = {
@@ -217,6 +267,14 @@ DEMOS = {
     "demo_label_off": {"label": "off"},
     "demo_rings_1_2": {"rings": (1, 2)},
     "demo_rings_2_1": {"rings": (2, 1)},
+    "demo_m1_split_1_2": {"rings": ({"holes": (1, 2)},), "m1_split": True},
+    "demo_m1_split_2_1": {"rings": ({"holes": (2, 1)},), "m1_split": True},
+    "demo_rings_tie_tall_left": {"rings": ({"holes": (1,), "stretch": 1.0}, 1)},
+    "demo_rings_tie_tall_right": {"rings": (1, {"holes": (1,), "stretch": 1.0})},
+    "demo_m1_split_tie_wide_left": {"rings": ({"holes": (1, 1), "widths": (7.0, 4.0)},), "m1_split": True},
+    "demo_m1_split_tie_wide_right": {"rings": ({"holes": (1, 1), "widths": (4.0, 7.0)},), "m1_split": True},
+    "demo_m1_split_tie_thin_left": {"rings": ({"holes": (1, 1), "thin": 0},), "m1_split": True},
+    "demo_m1_split_tie_thin_right": {"rings": ({"holes": (1, 1), "thin": 1},), "m1_split": True},
     "demo_no_device": {"rings": (0,)},
     "demo_one_cont": {"ring_conts": 1},
     "demo_no_cont": {"ring_conts": 0},

@@ -1,17 +1,4 @@
-# tests/lookup.test: the table loader and look-up (lunt/lookup.tcl).
-#
-# (a) The loader's refusals, each with its message: a missing file, a missing column, a NaN, a VGS column out of
-#     order, a table whose header names the kit nokit (tests/cases/lookup-*.sat.tsv), and cases made here.
-# (b) Look-ups on hand-made tables (tests/cases/lookup-small.*.tsv, lookup-bump.sat.tsv) against hand results,
-#     and every limit: just past each end of gm/ID, L, VSB and VGS, a VDS that is not a table VDS, an unknown
-#     device, corner and temperature.
-# (c) Look-ups between grid points of real tables against a direct ngspice op at that point, within 2 %. The
-#     tables are built here with lunt::tables::build (sg13_lv_nmos and sg13_lv_pmos, mos_tt, 27 C) into a
-#     temporary folder, so nothing depends on make having run.
-# (d) The time of one look-up, over 1000 look-ups (printed; the sizer does about 300 a candidate).
-# Known misses, for tests/misses: lookup-direct-noise-pmos-short (sfl/W 2.4 % off at l 0.16 um) and
-# lookup-direct-ron-nmos (R_on x W 2.5 % off at l 0.16 um, VSB 0.5 V); the tests say where the difference comes from.
-# Run alone: tclsh tests/lookup.test
+# tests/lookup.test: the table loader and look-up (lunt/lookup.tcl)
 package require Tcl 8.6
 package require tcltest 2
 namespace import ::tcltest::*
@@ -86,7 +73,7 @@ test lookup-refuses-missing-column {a table without its ft_hz column is refused}
 test lookup-refuses-nan {a NaN is refused with its line and column} -body {
     lunt::lookup::clear
     error_of { lunt::lookup::load [file join $cases lookup-nan.sat.tsv] }
-} -result "[file join $cases lookup-nan.sat.tsv] line 9: column id_w_ua_per_um is 'nan', not a finite number"
+} -result "[file join $cases lookup-nan.sat.tsv] line 9: column id_w_ua_per_um is not a number: 'nan'"
 
 test lookup-refuses-vgs-order {a VGS column out of order within a sweep is refused with its line and sweep} -body {
     lunt::lookup::clear
@@ -105,7 +92,7 @@ test lookup-refuses-inf {an inf is refused like a NaN} -body {
         lset lines $i [string map {4e8 inf} [lindex $lines $i]]
     }]
     error_of { lunt::lookup::load $file }
-} -match glob -result "*inf.sat.tsv line 10: column ft_hz is 'inf', not a finite number"
+} -match glob -result "*inf.sat.tsv line 10: column ft_hz is not a number: 'inf'"
 
 test lookup-refuses-repeated-vgs {a VGS repeated within a sweep is out of order} -body {
     lunt::lookup::clear
@@ -348,7 +335,7 @@ proc direct_op {device corner temp l vds vgs {vsb 0}} {
     foreach q $params { lappend deck "print $p\[$q\]" }
     lappend deck ".endc" ".end"
     spit [file join $dir deck.sp] [join $deck \n]\n
-    set out [exec sh -c {cd "$1" && PDK=ihp-sg13g2 ngspice -b deck.sp 2>&1} sh $dir]
+    set out [exec sh -c {cd "$1" && shift && PDK=ihp-sg13g2 "$@" 2>&1} sh $dir {*}[lunt::run::command -b deck.sp]]
     foreach q $params {
         if {![regexp "\\\[$q\\\] = (\\S+)" $out - v($q)]} { error "direct op printed no $q:\n$out" }
     }
@@ -489,16 +476,125 @@ test lookup-direct-ron-pmos {sg13_lv_pmos R_on x W between grid points of L, VSB
 
 # ---------------------------------------------------------------- (d) the time of one look-up
 
-test lookup-time {1000 look-ups between two lengths (l 0.6 um) return 9 figures each; the time of one is printed} -body {
+test lookup-repeatable {1000 look-ups between two lengths (l 0.6 um) return the same 9 figures each time} -body {
     load_real
-    set n 0
-    set us [lindex [time {
-        incr n [dict size [lunt::lookup::lookup sg13_lv_nmos mos_tt 27 0.6 0.3 15]]
-    } 1000] 0]
-    set us_grid [lindex [time { lunt::lookup::lookup sg13_lv_nmos mos_tt 27 0.5 0.3 15 } 1000] 0]
-    puts "one look-up: [format %.1f $us] us between two lengths, [format %.1f $us_grid] us at a table length (mean of 1000)"
-    set n
-} -result 9000
+    set first [lunt::lookup::lookup sg13_lv_nmos mos_tt 27 0.6 0.3 15]
+    set same 0
+    for {set i 0} {$i < 1000} {incr i} {
+        if {[lunt::lookup::lookup sg13_lv_nmos mos_tt 27 0.6 0.3 15] eq $first} { incr same }
+    }
+    list [dict size $first] $same
+} -result {9 1000}
+
+# ---------------------------------------------------------------- (e) values out of range, the index and rppd tables
+
+test lookup-refuses-overflow {a table value of 1e999, which Tcl would read as Inf, is refused like a NaN} -body {
+    lunt::lookup::clear
+    set file [small_variant overflow.sat.tsv {
+        set i [line_of $lines "0.50\t0.300\t0.300"]
+        lset lines $i [string map {4e8 1e999} [lindex $lines $i]]
+    }]
+    error_of { lunt::lookup::load $file }
+} -match glob -result "*overflow.sat.tsv line 10: column ft_hz is not finite: '1e999'"
+
+test lookup-refuses-long-digits {a table value of 400 digits, which overflows without an exponent, is refused} -body {
+    lunt::lookup::clear
+    set file [small_variant digits.sat.tsv {
+        set i [line_of $lines "0.50\t0.300\t0.300"]
+        lset lines $i [string map [list 4e8 1[string repeat 0 400]] [lindex $lines $i]]
+    }]
+    error_of { lunt::lookup::load $file }
+} -match glob -result "*digits.sat.tsv line 10: column ft_hz is not finite: '1000*'"
+
+test lookup-accepts-large {a table value of 1e300 loads (the edge next to the overflow case)} -body {
+    lunt::lookup::clear
+    set file [small_variant large.sat.tsv {
+        set i [line_of $lines "0.50\t0.300\t0.300"]
+        lset lines $i [string map {4e8 1e300} [lindex $lines $i]]
+    }]
+    lunt::lookup::load $file
+} -result {sat sg13_lv_nmos mos_tt 27}
+
+test lookup-refuses-overflow-argument {a look-up at gm/ID 1e999 or l NaN is refused, not computed with Inf} -body {
+    load_small
+    list [error_of { lunt::lookup::lookup sg13_lv_nmos mos_tt 27 1 0.3 1e999 }] [error_of { lunt::lookup::lookup sg13_lv_nmos mos_tt 27 NaN 0.3 15 }]
+} -result {{gm/ID '1e999' is not finite: '1e999'} {l 'NaN' is not a number: 'NaN'}}
+
+# A folder with an index of the given rows (after the index's own header lines) and copies of the tables named.
+proc index_folder {name rows {tables {}}} {
+    global tmp
+    set dir [file join $tmp $name]
+    file mkdir $dir
+    foreach {file text} $tables { spit [file join $dir $file] $text }
+    spit [file join $dir index.tsv] [join [list "# lunt tables index" "# kit: ihp-sg13g2" [join {file kind device corner temperature_c rows} \t] {*}$rows] \n]\n
+    return $dir
+}
+
+test lookup-refuses-empty-index {an index that lists no table is refused} -body {
+    lunt::lookup::clear
+    error_of { lunt::lookup::load_dir [index_folder empty-index {}] }
+} -match glob -result "*empty-index/index.tsv: the index lists no table"
+
+set rppd_text [slurp [file join $cases lookup-small.rppd.tsv]]
+test lookup-rppd-loads {load_dir reads and checks an rppd table that the index lists} -body {
+    lunt::lookup::clear
+    lunt::lookup::load_dir [index_folder rppd-index [list [join {r.tsv rppd rppd res_typ 27 3} \t]] [list r.tsv $rppd_text]]
+} -result {{rppd rppd res_typ 27}}
+
+test lookup-rppd-hand {rppd at w 0.75 um (between 0.5 and 1 um) gives the hand result: rsh 252.5 ohm/sq, rhead 46.67 ohm} -body {
+    lunt::lookup::clear
+    lunt::lookup::load_rppd [file join $cases lookup-small.rppd.tsv]
+    set r [lunt::lookup::rppd res_typ 27 0.75]
+    list [format %.2f [dict get $r rsh_ohm_per_sq]] [format %.2f [dict get $r rhead_ohm]]
+} -result {252.50 46.67}
+
+test lookup-rppd-limits {rppd at the table's widths 0.5 and 2 um is inside; 0.4999 and 2.0001 um are errors} -body {
+    lunt::lookup::clear
+    lunt::lookup::load_rppd [file join $cases lookup-small.rppd.tsv]
+    list [dict get [lunt::lookup::rppd res_typ 27 0.5] rsh_ohm_per_sq] [dict get [lunt::lookup::rppd res_typ 27 2] rhead_ohm] \
+        [error_of { lunt::lookup::rppd res_typ 27 0.4999 }] [error_of { lunt::lookup::rppd res_typ 27 2.0001 }]
+} -match glob -result {250.0 17.5 {w = 0.4999 um is outside the table's 0.5 .. 2 um*} {w = 2.0001 um is outside the table's 0.5 .. 2 um*}}
+
+foreach {name what old new expected} {
+    missing-column "a missing rhead_ohm column" "w_um\trsh_ohm_per_sq\trhead_ohm" "w_um\trsh_ohm_per_sq\trhead" "*the rppd table has no column rhead_ohm"
+    nan "a NaN sheet resistance" "1.00\t255" "1.00\tnan" "*line 11: column rsh_ohm_per_sq is not a number: 'nan'"
+    overflow "a head resistance of 1e999" "\t17.5" "\t1e999" "*line 12: column rhead_ohm is not finite: '1e999'"
+    negative "a negative sheet resistance" "1.00\t255" "1.00\t-255" "*line 11: rsh_ohm_per_sq is -255; it must be positive"
+    order "widths out of order" "2.00\t260" "0.90\t260" "*line 12: w_um 0.90 after 1.00; the widths must rise"
+    device "a table for another device" "# device: rppd" "# device: rhigh" "*the rppd table is for device rhigh"
+} {
+    test lookup-rppd-refuses-$name "an rppd table with $what is refused" -body {
+        lunt::lookup::clear
+        set text [string map [list $old $new] $rppd_text]
+        if {$text eq $rppd_text} { error "the edit did not apply" }
+        error_of { lunt::lookup::load_rppd [spit [file join $tmp rppd-$name.tsv] $text] }
+    } -match glob -result $expected
+}
+
+test lookup-index-rows {an index whose row count differs from the table's is refused} -body {
+    lunt::lookup::clear
+    error_of { lunt::lookup::load_dir [index_folder rows-index [list [join {r.tsv rppd rppd res_typ 27 4} \t]] [list r.tsv $rppd_text]] }
+} -match glob -result "*rows-index/index.tsv line 4: lists 4 rows for r.tsv, the table has 3"
+
+test lookup-index-header {an index that names a table's corner other than its header does is refused} -body {
+    lunt::lookup::clear
+    error_of { lunt::lookup::load_dir [index_folder corner-index [list [join {r.tsv rppd rppd res_bcs 27 3} \t]] [list r.tsv $rppd_text]] }
+} -match glob -result "*corner-index/index.tsv line 4: lists r.tsv as rppd rppd res_bcs 27, its header says rppd res_typ 27"
+
+test lookup-index-garbled {an index line with five fields is refused} -body {
+    lunt::lookup::clear
+    error_of { lunt::lookup::load_dir [index_folder garbled-index [list [join {r.tsv rppd rppd res_typ 27} \t]] [list r.tsv $rppd_text]] }
+} -match glob -result "*garbled-index/index.tsv line 4: 5 fields, not 6 (file kind device corner temperature_c rows)"
+
+test lookup-real-rppd {the rppd tables of a real build load and give a sheet resistance near 260 ohm/sq at w 1 um, res_typ, 27 C} -body {
+    lunt::lookup::clear
+    set dir [file join $tmp rppd-real]
+    set rppd_decks [lmap deck [lunt::tables::plan] { if {[dict get $deck kind] ne "rppd" || [dict get $deck corner] ne "res_typ"} continue; set deck }]
+    lunt::tables::build $dir 2 $rppd_decks
+    lunt::lookup::load_dir $dir
+    set r [lunt::lookup::rppd res_typ 27 1]
+    expr {[dict get $r rsh_ohm_per_sq] > 240 && [dict get $r rsh_ohm_per_sq] < 280}
+} -result 1
 
 file delete -force $tmp
 cleanupTests

@@ -1,12 +1,9 @@
-# tests/ota_op.test: lunt::check's compare and saturation procs, and lunt_ota's closed-loop operating point (benches/ota_op.sp) against blocks/lunt_vga/hand-predictions.json.
+# tests/ota_op.test: lunt::check's compare and saturation procs, and lunt_ota's closed-loop operating point
 #
-# (a) compare: equal, 14 % off, 15.1 % off above and below, the two orders of one pair, missing,
-#     garbled, zero and opposite-sign values.
-# (b) saturation: small made-up inputs: 49 mV short, PMOS in both sign conventions, shorted dummies.
-#     Also the netlist reader, the value reader, the deck writer and the branch-current sums.
-# (c) the real run: ngspice on benches/ota_op.sp at tt, one process in its own run folder, one thread,
-#     on the extracted netlist build/extracted/lunt_ota.spice and on the schematic netlist
-#     build/netlist/lunt_ota.spice. A missing netlist, tool or value fails with its reason; nothing is skipped.
+# The currents of hand-predictions.json are device points that hand-sizing-points.sp simulated (hand calculation,
+# section 7), so the comparisons of section (c) set one simulation beside another and their ratios are 1.0000.
+# They hold the extracted and schematic netlists to the hand-sized operating point; they do not check a prediction
+# made from equations. That check comes with lunt check.
 package require Tcl 8.6
 package require tcltest
 namespace import ::tcltest::*
@@ -306,7 +303,7 @@ foreach kind {extracted schematic} {
         list [dict get $s pass] $bad
     } -result {1 {}}
 
-    test ota_op-$kind-idd "idd_total_ua of the $kind netlist within 15 % of the hand prediction at tt" -body {
+    test ota_op-$kind-idd "idd_total_ua of the $kind netlist within 15 % of the simulated hand-sizing point at tt (two simulations, not a prediction)" -body {
         set r [get_run $kind]
         set p [lunt::check::predictions $predfile lunt_ota tt]
         set c [lunt::check::compare idd_total_ua tt [dict get $p idd_total_ua] [dict get $r printed idd_total_ua] $tolerance]
@@ -314,7 +311,7 @@ foreach kind {extracted schematic} {
         dict get $c result
     } -result pass
 
-    test ota_op-$kind-branches "each branch current of the $kind netlist within 15 % of the hand prediction at tt" -body {
+    test ota_op-$kind-branches "each branch current of the $kind netlist within 15 % of the simulated hand-sizing point at tt (two simulations, not a prediction)" -body {
         set r [get_run $kind]
         set p [dict get [lunt::check::predictions $predfile lunt_ota tt] branch_ua]
         set sums [lunt::check::branch_currents [dict get $r devices] [dict get $r values] [branch_signatures]]

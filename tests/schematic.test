@@ -1,7 +1,4 @@
-# tests/schematic.test: lunt schematic (lunt/xschem.tcl, bin/lunt), the lunt_ota and lunt_cmfb templates and symbols.
-# Writes the sized lunt_ota and lunt_cmfb from blocks/lunt_vga/hand-sizes.json and netlists them with xschem, all into
-# a temporary folder, so that nothing here depends on make having run. Covers review finding O1 (the .subckt line and
-# its port order) and the writer's refusals. Run alone: tclsh tests/schematic.test
+# tests/schematic.test: lunt schematic, its templates and symbols, and the .subckt port order (review finding O1)
 package require tcltest 2
 namespace import ::tcltest::*
 package require json
@@ -50,7 +47,12 @@ proc sizes_json {sizes} {
 # Runs bin/lunt; returns {exit-status output}.
 proc lunt {args} {
     global root
-    set status [catch {exec tclsh [file join $root bin lunt] {*}$args 2>@1} output options]
+    lunt_at [file join $root bin lunt] {*}$args
+}
+
+# Runs the command SCRIPT, bin/lunt or a copy of it; returns {exit-status output}.
+proc lunt_at {script args} {
+    set status [catch {exec tclsh $script {*}$args 2>@1} output options]
     regsub {\nchild process exited abnormally$} $output {} output
     if {$status} {
         set code [dict get $options -errorcode]
@@ -258,7 +260,7 @@ test schematic-refuse-8 {a size that is no number is an error naming the device}
     dict set sizes cells lunt_ota devices M6 w wide
     set file [spit [file join $tmp bad-size sizes.json] [sizes_json $sizes]]
     list [catch {lunt::xschem::schematic $file [file join $tmp bad-size out]} message] $message
-} -match glob -result {1 {device M6 of lunt_ota in * and lunt/topology/fd_miller/lunt_ota.sch: w = 'wide' is not a length above 0 (um)}}
+} -match glob -result {1 {device M6 of lunt_ota in * and lunt/topology/fd_miller/lunt_ota.sch: w is not a number: 'wide'}}
 
 test schematic-refuse-9 {a size whose model is not the template's is an error naming the device} -body {
     set sizes $hand
@@ -269,11 +271,11 @@ test schematic-refuse-9 {a size whose model is not the template's is an error na
 
 # --- bin/lunt ---
 
-test schematic-cli-1 {bin/lunt with no argument and bin/lunt help print the usage with the schematic command} -body {
+test schematic-cli-1 {bin/lunt with no argument (exit 1) and bin/lunt help (exit 0) print the usage with the schematic command} -body {
     lassign [lunt] status1 out1
     lassign [lunt help] status2 out2
     list $status1 [string match "*lunt schematic SIZES.json OUTDIR*" $out1] [expr {$out1 eq $out2}] $status2
-} -result {0 1 1 0}
+} -result {1 1 1 0}
 
 test schematic-cli-2 {bin/lunt schematic writes the schematic and the symbol} -body {
     set out [file join $tmp cli-out]
@@ -495,6 +497,269 @@ test schematic-cmfb-cli-1 {bin/lunt schematic with the cell lunt_cmfb named writ
     lassign [lunt schematic $sizes_file $out lunt_cmfb] status output
     list $status [lsort [glob -tails -directory $out *]]
 } -result {0 {lunt_cmfb.sch lunt_cmfb.sym}}
+
+# --- sizes: finite, above 0, whole counts ---
+
+# A copy of hand-sizes.json as a sizes file whose size ATTRIBUTE of DEVICE is the JSON text RAW.
+proc raw_size_file {name cell device attribute raw} {
+    global hand tmp
+    set sizes $hand
+    dict set sizes cells $cell devices $device $attribute @RAW@
+    spit [file join $tmp $name sizes.json] [string map [list {"@RAW@"} $raw] [sizes_json $sizes]]
+}
+
+# The value of ATTRIBUTE on DEVICE in a written schematic.
+proc written_size {schematic device attribute} {
+    set devices [lunt::xschem::template_devices [slurp $schematic] $schematic]
+    lassign [dict get $devices $device] symbol pstart attrs
+    lmap a $attrs {if {[lindex $a 0] eq $attribute} {lindex $a 1} else continue}
+}
+
+# Refusals: the size as JSON text and the reason after "ATTRIBUTE".
+foreach {id device attribute raw reason} {
+    1  M6 w 1e999     {w is not finite: '1e999'}
+    2  M6 w {"NaN"}   {w is not a number: 'NaN'}
+    3  M6 l {"Inf"}   {l is not a number: 'Inf'}
+    4  M6 w -1        {w = '-1' is not a length above 0 (um)}
+    5  M6 w 0         {w = '0' is not a length above 0 (um)}
+    6  M6 l 1e-999    {l = '1e-999' is not a length above 0 (um)}
+    7  M6 ng 1.5      {ng = '1.5' is not a whole number}
+    8  M6 ng 0        {ng = '0' is below 1}
+    9  M6 m 0         {m = '0' is below 1}
+    10 R1 b -1        {b = '-1' is below 0}
+    11 R1 b 0.5       {b = '0.5' is not a whole number}
+    12 M6 w {""}      {w is missing}
+} {
+    test schematic-value-refuse-$id "lunt_ota $device $attribute = $raw in the sizes file is refused, the device and the attribute named" -body {
+        set file [raw_size_file value-refuse-$id lunt_ota $device $attribute $raw]
+        list [catch {lunt::xschem::schematic $file [file join $tmp value-refuse-$id out] lunt_ota} message] $message \
+            [file exists [file join $tmp value-refuse-$id out]]
+    } -result [list 1 "device $device of lunt_ota in [file join $tmp value-refuse-$id sizes.json] and lunt/topology/fd_miller/lunt_ota.sch: $reason" 0]
+}
+
+# Values just inside the limits: the size as JSON text and as the schematic gives it.
+foreach {id device attribute raw written} {
+    1 M6 w 1e-3 0.001u
+    2 M6 ng 1   1
+    3 M6 m 1    1
+    4 R1 b 0    0
+    5 M6 l 1e300 1e+300u
+} {
+    test schematic-value-accept-$id "lunt_ota $device $attribute = $raw is written as $attribute=$written" -body {
+        set file [raw_size_file value-accept-$id lunt_ota $device $attribute $raw]
+        set out [file join $tmp value-accept-$id out]
+        lunt::xschem::schematic $file $out lunt_ota
+        written_size [file join $out lunt_ota.sch] $device $attribute
+    } -result $written
+}
+
+test schematic-value-json-nan {a bare NaN as a size is not JSON and is refused with the line named} -body {
+    set file [raw_size_file value-bare-nan lunt_ota M6 w NaN]
+    list [catch {lunt::xschem::schematic $file [file join $tmp value-bare-nan out] lunt_ota} message] $message
+} -match glob -result "1 {sizes file [file join $tmp value-bare-nan sizes.json] is not valid JSON, line *: a value was expected, not 'N'}"
+
+# --- refusals that name the file, never a Tcl error ---
+
+test schematic-file-1 {a sizes file that is a directory is refused as such} -body {
+    set dir [file join $tmp file-1 sizes.json]
+    file mkdir $dir
+    list [catch {lunt::xschem::schematic $dir [file join $tmp file-1 out]} message options] $message [dict get $options -errorcode]
+} -result [list 1 "sizes file [file join $tmp file-1 sizes.json] is a directory, not a file" {LUNT XSCHEM}]
+
+test schematic-file-2 {a sizes file that cannot be read (a link to /proc/self/mem, whose offset 0 gives any reader, root too, an I/O error) is refused with the reason} -body {
+    set file [file join $tmp file-2 sizes.json]
+    file mkdir [file dirname $file]
+    file link -symbolic $file /proc/self/mem
+    list [catch {lunt::xschem::schematic $file [file join $tmp file-2 out]} message options] $message [dict get $options -errorcode]
+} -result [list 1 "sizes file [file join $tmp file-2 sizes.json] cannot be read: I/O error" {LUNT XSCHEM}]
+
+test schematic-file-3 {a template that is a directory is refused as such} -body {
+    set dir [file join $tmp file-3]
+    file mkdir [file join $dir lunt_ota.sch]
+    file copy $symbol [file join $dir lunt_ota.sym]
+    list [catch {lunt::xschem::schematic $sizes_file [file join $dir out] lunt_ota $dir} message options] $message [dict get $options -errorcode]
+} -result [list 1 "template [file join $tmp file-3 lunt_ota.sch] of cell lunt_ota is a directory, not a file" {LUNT XSCHEM}]
+
+test schematic-file-4 {a template that cannot be read (a link to /proc/self/mem) is refused with the reason} -body {
+    set dir [file join $tmp file-4]
+    file mkdir $dir
+    file link -symbolic [file join $dir lunt_ota.sch] /proc/self/mem
+    file copy $symbol [file join $dir lunt_ota.sym]
+    list [catch {lunt::xschem::schematic $sizes_file [file join $dir out] lunt_ota $dir} message options] $message [dict get $options -errorcode]
+} -result [list 1 "template [file join $tmp file-4 lunt_ota.sch] cannot be read: I/O error" {LUNT XSCHEM}]
+
+test schematic-file-5 {a symbol that is a directory is refused as such} -body {
+    set dir [file join $tmp file-5]
+    file mkdir [file join $dir lunt_ota.sym]
+    file copy $template [file join $dir lunt_ota.sch]
+    list [catch {lunt::xschem::schematic $sizes_file [file join $dir out] lunt_ota $dir} message options] $message [dict get $options -errorcode]
+} -result [list 1 "symbol [file join $tmp file-5 lunt_ota.sym] of cell lunt_ota is a directory, not a file" {LUNT XSCHEM}]
+
+test schematic-file-6 {an OUTDIR that is a file is refused as such and left as it was} -body {
+    set out [spit [file join $tmp file-6 out] "a file\n"]
+    list [catch {lunt::xschem::schematic $sizes_file $out} message options] $message [dict get $options -errorcode] [slurp $out]
+} -result [list 1 "[file join $tmp file-6 out]: is not a directory, so no file was written" {LUNT XSCHEM} "a file\n"]
+
+test schematic-file-7 {a sizes file nested 3000 deep is refused at 100 levels, before Tcl's recursion limit} -body {
+    set file [spit [file join $tmp file-7 sizes.json] "\{\"cells\": [string repeat \[ 3000][string repeat \] 3000]\}\n"]
+    list [catch {lunt::xschem::schematic $file [file join $tmp file-7 out]} message options] $message [dict get $options -errorcode]
+} -result [list 1 "sizes file [file join $tmp file-7 sizes.json] is not valid JSON, line 1: the values are nested more than 100 deep" {LUNT XSCHEM}]
+
+test schematic-file-8 {a cell name with a path in it is refused before anything is read or written} -body {
+    list [catch {lunt::xschem::schematic $sizes_file [file join $tmp file-8 out] ../lunt_ota} message] $message [file exists [file join $tmp file-8]]
+} -result {1 {cell name '../lunt_ota' is not a plain file name} 0}
+
+test schematic-file-cli-1 {bin/lunt schematic with a sizes file that is a directory, one that cannot be read and an OUTDIR that is a file: one plain line each, exit 1} -body {
+    set dir [file join $tmp file-cli sizes.json]
+    file mkdir $dir
+    set unreadable [file join $tmp file-cli unreadable.json]
+    file link -symbolic $unreadable /proc/self/mem
+    set out [spit [file join $tmp file-cli out] "a file\n"]
+    list [lunt schematic $dir [file join $tmp file-cli out1]] [lunt schematic $unreadable [file join $tmp file-cli out2]] \
+        [lunt schematic $sizes_file $out]
+} -result [list \
+    [list 1 "lunt schematic: sizes file [file join $tmp file-cli sizes.json] is a directory, not a file"] \
+    [list 1 "lunt schematic: sizes file [file join $tmp file-cli unreadable.json] cannot be read: I/O error"] \
+    [list 1 "lunt schematic: [file join $tmp file-cli out]: is not a directory, so no file was written"]]
+
+# --- all or nothing ---
+
+# Every entry of DIR, hidden ones too: name => bytes, or => {directory ENTRIES} for a folder.
+proc snapshot {dir} {
+    set entries {}
+    foreach path [lsort [glob -nocomplain -directory $dir * .*]] {
+        set name [file tail $path]
+        if {$name in {. ..}} continue
+        if {[file isdirectory $path]} {
+            lappend entries $name [list directory [snapshot $path]]
+        } else {
+            lappend entries $name [slurp $path]
+        }
+    }
+    return $entries
+}
+
+# NAME/out holding the files of an earlier run, with other bytes than a run with hand-sizes.json writes, less SKIP.
+proc earlier_run {name {skip {}}} {
+    global tmp
+    set out [file join $tmp $name out]
+    foreach file {lunt_ota.sch lunt_ota.sym lunt_cmfb.sch lunt_cmfb.sym other.txt} {
+        if {$file ni $skip} { spit [file join $out $file] "earlier $file\n" }
+    }
+    return $out
+}
+
+# Root writes a file of mode 0444 and into a folder of mode 0555. As root the file or folder that must not change is
+# made immutable with chattr +i instead, which stops root too. A chattr that fails fails the test.
+set root_user [expr {[exec id -u] == 0}]
+set read_only_how [expr {$root_user ? "immutable by chattr +i, as the test runs as root" : "mode 0444 or 0555"}]
+proc make_read_only {path} {
+    global root_user
+    if {$root_user} {
+        exec chattr +i $path
+    } else {
+        file attributes $path -permissions [expr {[file isdirectory $path] ? 0555 : 0444}]
+    }
+}
+proc undo_read_only {path} {
+    global root_user
+    if {$root_user} { catch {exec chattr -i $path} }
+    catch {file attributes $path -permissions 0755}
+}
+
+test schematic-allornone-1 "a lunt_cmfb.sch in OUTDIR that cannot be replaced ($read_only_how): exit 1, the file and the reason named, OUTDIR and its parent as they were" -body {
+    set out [earlier_run allornone-1]
+    make_read_only [file join $out lunt_cmfb.sch]
+    set before [snapshot [file dirname $out]]
+    lassign [lunt schematic $sizes_file $out] status output
+    list $status $output [expr {[snapshot [file dirname $out]] eq $before}]
+} -cleanup {
+    undo_read_only [file join $tmp allornone-1 out lunt_cmfb.sch]
+} -result [list 1 "lunt schematic: [file join $tmp allornone-1 out lunt_cmfb.sch]: is read-only, so no file was written" 1]
+
+test schematic-allornone-2 {a directory named lunt_cmfb.sch in OUTDIR: exit 1, the file and the reason named, OUTDIR and its parent as they were} -body {
+    set out [earlier_run allornone-2 lunt_cmfb.sch]
+    spit [file join $out lunt_cmfb.sch inside.txt] "inside\n"
+    set before [snapshot [file dirname $out]]
+    lassign [lunt schematic $sizes_file $out] status output
+    list $status $output [expr {[snapshot [file dirname $out]] eq $before}]
+} -result [list 1 "lunt schematic: [file join $tmp allornone-2 out lunt_cmfb.sch]: is a directory, not a file, so no file was written" 1]
+
+test schematic-allornone-3 "an OUTDIR that cannot be written ($read_only_how): exit 1, the folder and the reason named, OUTDIR and its parent as they were" -body {
+    set out [earlier_run allornone-3]
+    make_read_only $out
+    set before [snapshot [file dirname $out]]
+    lassign [lunt schematic $sizes_file $out] status output
+    list $status $output [expr {[snapshot [file dirname $out]] eq $before}]
+} -cleanup {
+    undo_read_only [file join $tmp allornone-3 out]
+} -result [list 1 "lunt schematic: [file join $tmp allornone-3 out]: the directory is read-only, so no file was written" 1]
+
+test schematic-allornone-4 {a run over an earlier one replaces its four files with a fresh run's bytes, keeps other files and leaves no temporary folder} -body {
+    set out [earlier_run allornone-4]
+    lassign [lunt schematic $sizes_file $out] status
+    set fresh [file join $tmp allornone-4-fresh]
+    lunt::xschem::schematic $sizes_file $fresh
+    set problems {}
+    foreach file {lunt_ota.sch lunt_ota.sym lunt_cmfb.sch lunt_cmfb.sym} {
+        if {[slurp [file join $out $file]] ne [slurp [file join $fresh $file]]} { lappend problems $file }
+    }
+    list $status $problems [slurp [file join $out other.txt]] [dict keys [snapshot [file dirname $out]]]
+} -result [list 0 {} "earlier other.txt\n" out]
+
+# A copy of bin/lunt and lunt/ in DIR whose lunt/xschem.tcl has the deliberate test bug BUG (a comment) put in front
+# of the line LINE, which must occur once. Returns the copy's bin/lunt.
+proc planted_copy {dir bug code line} {
+    global root
+    file mkdir [file join $dir bin]
+    file copy [file join $root bin lunt] [file join $dir bin lunt]
+    file copy [file join $root lunt] [file join $dir lunt]
+    set file [file join $dir lunt xschem.tcl]
+    set text [slurp $file]
+    set at [string first $line $text]
+    if {$at < 0 || [string first $line $text [expr {$at + 1}]] >= 0} { error "the line to plant a bug at does not occur once: $line" }
+    set indent [lindex [regexp -inline {^ *} $line] 0]
+    spit $file "# Deliberate test bug, planted by tests/schematic.test in this copy: $bug\n[string range $text 0 [expr {$at - 1}]]$indent$code\n[string range $text $at end]"
+    return [file join $dir bin lunt]
+}
+
+set move_line {                file rename [file join $temporary new $name] $target}
+set put_back_line {            if {$kept} { file rename $aside $target }}
+
+test schematic-allornone-5 {a move that fails after two files were moved in (a planted bug in a copy) puts the earlier files back: exit 1, OUTDIR and its parent as they were} -body {
+    set bin [planted_copy [file join $tmp planted-5] "the move of lunt_cmfb.sch into OUTDIR fails" \
+        {if {[file tail $target] eq "lunt_cmfb.sch"} { error "deliberate test bug" }} $move_line]
+    # lunt_ota.sym has no earlier file: the put-back must remove the new one.
+    set out [earlier_run allornone-5 lunt_ota.sym]
+    set before [snapshot [file dirname $out]]
+    lassign [lunt_at $bin schematic $sizes_file $out] status output
+    list $status $output [expr {[snapshot [file dirname $out]] eq $before}]
+} -result [list 1 "lunt schematic: [file join $tmp allornone-5 out lunt_cmfb.sch]: cannot be moved into place (deliberate test bug), so [file join $tmp allornone-5 out] is left as it was" 1]
+
+test schematic-allornone-6 {the same failed move into an OUTDIR that did not exist removes the folders the call made} -body {
+    set bin [planted_copy [file join $tmp planted-6] "the move of lunt_cmfb.sch into OUTDIR fails" \
+        {if {[file tail $target] eq "lunt_cmfb.sch"} { error "deliberate test bug" }} $move_line]
+    file mkdir [file join $tmp allornone-6]
+    lassign [lunt_at $bin schematic $sizes_file [file join $tmp allornone-6 new deeper out]] status output
+    list $status [snapshot [file join $tmp allornone-6]]
+} -result {1 {}}
+
+test schematic-allornone-7 {a failed move whose put-back fails too (planted bugs in a copy) keeps the earlier file in the temporary folder and names it} -body {
+    set dir [file join $tmp planted-7]
+    set bin [planted_copy $dir "the move of lunt_cmfb.sch into OUTDIR fails" \
+        {if {[file tail $target] eq "lunt_cmfb.sch"} { error "deliberate test bug" }} $move_line]
+    set file [file join $dir lunt xschem.tcl]
+    set text [slurp $file]
+    set at [string first $put_back_line $text]
+    if {$at < 0} { error "no put-back line to plant a bug at" }
+    set bug {            if {$kept && [file tail $target] eq "lunt_ota.sch"} { error "deliberate test bug, put-back" }}
+    spit $file "# Deliberate test bug, also: lunt_ota.sch cannot be put back.\n[string range $text 0 [expr {$at - 1}]]$bug\n[string range $text $at end]"
+    set out [earlier_run allornone-7]
+    lassign [lunt_at $bin schematic $sizes_file $out] status output
+    set kept [glob -nocomplain -directory [file join $tmp allornone-7] .out.lunt-schematic.*]
+    list $status [string match "*: cannot be moved into place (deliberate test bug), and [file join $out lunt_ota.sch] cannot be put back (deliberate test bug, put-back). The earlier files are kept in [file join $tmp allornone-7 .out.lunt-schematic.*.0 old]" $output] \
+        [llength $kept] [slurp [file join [lindex $kept 0] old lunt_ota.sch]]
+} -result [list 1 1 1 "earlier lunt_ota.sch\n"]
 
 file delete -force $tmp
 cleanupTests

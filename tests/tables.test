@@ -1,18 +1,4 @@
-# tests/tables.test: the table builder, lunt tables (lunt/tables.tcl, bin/lunt).
-#
-# (a) The plan by count: 39 decks (30 MOS, 9 rppd), 69 tables and the rows of each; `lunt tables -j 2` builds the
-#     whole plan into a temporary folder (its wall time is printed) and a second run gives the same bytes.
-# (b) Table points against a second simulation: a separate ngspice op of one device (gm/ID, ID/W and the other
-#     columns, both devices), an AC run (fT), a noise analysis (sid, sfl), a triode op (R_on x W, both devices) and
-#     an rppd of a third length (sheet and head resistance).
-# (c) The builder fails, with its reason, on: a PSP parameter the model does not have (a deliberate test bug in a
-#     copy of lunt/tables.tcl), a wrdata line that does not parse, a NaN (in a hand-made file and in a real run's
-#     output), a missing vector, a short sweep, a parameter zero over a sweep, a sweep point off its grid, an ngspice
-#     line not in the known list, an ngspice exit status, a missing .spiceinit, no ngspice on PATH, a bad -j.
-# (d) At most N ngspice processes at once under -j N (N = 1, 2, 3), counted by a logging stand-in for ngspice.
-# A known miss, for tests/misses: tables-ft-ac-crossover (the table's fT is gm / (2 pi Cgg); the full current gain
-# crosses 1 about 10 % higher, see the test).
-# Nothing here depends on make having run. Run alone: tclsh tests/tables.test
+# tests/tables.test: the table builder, lunt tables
 package require Tcl 8.6
 package require tcltest 2
 namespace import ::tcltest::*
@@ -97,13 +83,13 @@ proc run_deck {lines} {
     file mkdir $dir
     file copy -force $kit_spiceinit $dir
     spit [file join $dir deck.sp] [join $lines \n]\n
-    set out [exec sh -c {cd "$1" && PDK=ihp-sg13g2 ngspice -b deck.sp 2>&1} sh $dir]
+    set out [exec sh -c {cd "$1" && shift && PDK=ihp-sg13g2 "$@" 2>&1} sh $dir {*}[lunt::run::command -b deck.sp]]
     set values {}
     foreach {- name value} [regexp -all -inline -line {^(\S+)\s+=\s+(\S+)} $out] { dict set values $name $value }
     return $values
 }
 
-set version [lunt::tables::ngspice_version]
+set version [lunt::run::version]
 set a [file join $tmp a]
 set b [file join $tmp b]
 
@@ -322,6 +308,8 @@ test tables-fails-missing-parameter {a PSP parameter the model does not have sto
     set text [slurp [file join $root lunt tables.tcl]]
     set from "variable psp_parameters {ids gm gds cgg cgsol cgdol cgd vdss sid sfl}"
     if {[string first $from $text] < 0} { error "lunt/tables.tcl has no line '$from' to patch" }
+    file mkdir [file join $tmp patched]
+    file copy -force [file join $root lunt run.tcl] [file join $tmp patched run.tcl]
     set copy [spit [file join $tmp patched tables.tcl] "# A deliberate test bug (tests/tables.test): lunt/tables.tcl with a PSP parameter, nosuchparameter, that the model does not have.\n[string map [list $from "variable psp_parameters {ids gm gds cgg cgsol cgdol cgd vdss sid sfl nosuchparameter}"] $text]"]
     set child [interp create]
     try {
@@ -486,7 +474,7 @@ proc faulty_build {name after decks} {
 
 test tables-fails-exit-status {an ngspice run that exits non-zero fails the build, the deck named; no more decks start} -body {
     set message [faulty_build exit {exit 3} $rppd_decks]
-    list [string match "ngspice failed:\nrppd.res_typ.T-40: ngspice exited with an error (*" $message] $lunt::tables::run(started)
+    list [string match "ngspice failed:\nrppd.res_typ.T-40 (*deck.sp): ngspice exited with status 3; output in *" $message] $lunt::tables::run(started)
 } -result {1 1}
 
 test tables-fails-nan-in-run {a NaN in a real run's wrdata output fails the build, the deck and line named} -body {

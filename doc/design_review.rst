@@ -1,0 +1,269 @@
+Design review table
+===================
+
+Each finding of a review of Lunt appears here once, with the case that showed it, its severity, the fix or the
+reason for none, and the test or run that covers it. Findings O, L and B come from the design review of the Lunt
+plan, S from the second review of the plan, and C from the review of the first cells. A finding marked open names
+the row of signoff/pending that holds it.
+
+Severity is high where the fault lets a wrong design or a wrong figure pass, medium where it stops work or hides
+an input error, and low where it misleads a reader.
+
+Design review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - O1
+     - xschem wrote the top's .subckt as a comment and wrote into ./simulations.
+     - high
+     - The netlist recipe sets ``top_is_subckt`` and ``-o build/netlist``.
+     - tests/schematic.test, schematic-ports-1 to -6, holds the .subckt line of lunt_ota to its port order; a copy
+       with two ports exchanged fails.
+   * - O2
+     - An rppd segment count written as a parameter never reaches SPICE.
+     - high
+     - Open: the ladder's vector instances (lunt:cell:lunt_ladder, lunt:part:xschem).
+     - Open.
+   * - O3
+     - [[rebuilt]] compared the committed files with themselves.
+     - high
+     - ``make`` writes schematics into build/ only, and the committed copies are held equal to them.
+     - signoff's [[rebuilt]] check in signoff/vga.toml, in every CI run.
+   * - O4
+     - The loop and common-mode probes had no place inside the flat lunt_vga.
+     - high
+     - lunt_ota has the port cmc, so the common-mode loop crosses a cell port. The loop and cmfb benches of
+       lunt_vga are open (lunt:part:bench_loop, lunt:part:bench_cmfb).
+     - tests/cm_loop.test opens the loop at cmc by double injection and, as a second method, breaks it at cmc with a
+       replica load (benches/cm_replica.sp). The two agree within 0.06 deg and 0.04 % at the seven corners.
+   * - O5
+     - CACE 2.13 runs no SPICE template and combines conditions freely.
+     - high
+     - The datasheet gives CACE one condition, corner. The testbenches and a run through CACE are open
+       (lunt:part:cace).
+     - tests/datasheet.test, datasheet-corners-1.
+   * - L1
+     - Transmission gates at ss_cold reach 6 kohm and had no noise share.
+     - high
+     - lunt tables sweeps each device in triode into R_on x W. The switch noise share is open (lunt:part:sizer).
+     - tests/tables.test, tables-triode-op-nmos and -pmos; tests/lookup.test, lookup-direct-ron-nmos (a listed miss
+       at 2.5 %) and -pmos.
+   * - L2
+     - second_stage_bias_third cannot fail bandwidth or THD.
+     - medium
+     - Open: lunt:fault:second_stage_bias_third, with its expected misses.
+     - Open.
+   * - L3
+     - Same as O4.
+     - high
+     - As O4.
+     - As O4.
+   * - L4
+     - tcllib yaml accepts a duplicate key and a misindented limit.
+     - high
+     - The strict pass of lunt/datasheet.tcl runs before tcllib yaml.
+     - tests/datasheet.test, datasheet-refuse-3, -4 and -8 and the malformed cases.
+   * - L5
+     - One unmet row stops the build and hides the best figures.
+     - medium
+     - .ci/run prints signoff/pending on every exit. sizes.best.json is open (lunt:part:sizer).
+     - .ci/run's exit trap, in every CI run.
+   * - B1
+     - Loop phase margin at code 0, ff_cold, about 39 deg with the input pole.
+     - high
+     - Open: lunt:part:sizer (equation 7) and lunt:part:bench_loop.
+     - Open.
+   * - B2
+     - Input noise at ss_hot about 21.9 nV/rtHz with the switches' share.
+     - high
+     - Open: lunt:part:sizer (equation 1) and the noise bench.
+     - Open.
+   * - B3
+     - Same as L2.
+     - medium
+     - As L2.
+     - As L2.
+   * - B4
+     - A joint grid makes lunt size take about 90 minutes.
+     - medium
+     - Open: the ordered search and its 30 s test (lunt:part:sizer).
+     - benchmarks/lookup-time.tcl prints the time of one look-up on request.
+   * - B5
+     - SNR at ss_hot about 56 dB against 60 dB.
+     - low
+     - Open: lunt:part:sizer (equation 1) and the noise bench. The row is a stretch row.
+     - Open.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - At power-up in low gain codes the amplifier can latch with both outputs low.
+     - high
+     - lunt_cmfb's diode at cmc carries only the sensing pairs' current, so outputs below their range drive cmc to
+       vdd and turn the loads off. The same bench through the ladders and lunt_dec is open
+       (lunt:part:bench_startup).
+     - tests/startup.test at seven corners, and a stand-in loop that latches at 0.004 V, which the bench shows.
+   * - S2
+     - The loop and cmfb benches join extracted cells with ideal wires.
+     - medium
+     - Open: lunt:part:bench_loop and lunt:part:bench_cmfb add the inter-cell capacitances of the extracted
+       lunt_vga.
+     - Open.
+
+Review of the first cells
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - The datasheet reader took NaN, Inf, Infinity and 1e999 as limits. A NaN minimum crashed the row printer with
+       a stack trace, and Inf exited 0.
+     - high
+     - One number reader for the package (lunt/number.tcl), used by the datasheet reader, the look-up, the
+       schematic writer and the checks.
+     - tests/datasheet.test, datasheet-number-1 to -5, datasheet-number-decimal, datasheet-number-just-finite,
+       datasheet-cli-nan, datasheet-cli-inf.
+   * - C2
+     - Condition values were never read as numbers, a quoted "20" was taken as a limit, an unknown tool setting
+       (formt) passed, and a NUL byte passed.
+     - medium
+     - The strict pass records quoted values and refuses control characters; conditions and tool settings are held
+       to the schema.
+     - tests/datasheet.test, datasheet-number-6 to -13.
+   * - C3
+     - A directory given as the datasheet was reported as no such file. A file with a read error hung the reader
+       (found while fixing: tcllib's sha2 reads a file in the background and waits for ever on an error).
+     - low
+     - The reader says what the path is and reads the bytes itself.
+     - tests/datasheet.test, datasheet-cli-directory, datasheet-cli-unreadable.
+   * - C4
+     - A refusal left a partial table on stdout.
+     - medium
+     - lunt datasheet makes its whole output before printing any of it.
+     - tests/datasheet.test, datasheet-cli-nan and the compare-cli cases hold stdout empty.
+   * - C5
+     - Nothing compared the datasheet with the locked limits file before sizing.
+     - high
+     - ``lunt datasheet FILE --limits LIMITS`` refuses any difference, and ``make`` runs it first.
+     - tests/datasheet.test, datasheet-compare-cut (cut short after each of rows 1 to 13), -sign, -tiny,
+       -cli-stretch, -cli-extra, -nan-limits, -cli-equal.
+   * - C6
+     - A table value of 1e999 loaded as Inf.
+     - high
+     - The loader sends every line that is not plain decimal text through the number reader.
+     - tests/lookup.test, lookup-refuses-overflow, -long-digits, -overflow-argument and lookup-accepts-large.
+   * - C7
+     - An index with no rows loaded without error.
+     - medium
+     - The index must list a table, and each line is held to the table it names (fields, header, row count).
+     - tests/lookup.test, lookup-refuses-empty-index, lookup-index-rows, -header, -garbled.
+   * - C8
+     - The rppd tables that the index lists were never read.
+     - medium
+     - load_rppd reads and checks them, and ``lunt::lookup::rppd`` gives the sheet and head resistance at a width.
+     - tests/lookup.test, lookup-rppd-hand, -limits, six lookup-rppd-refuses cases and lookup-real-rppd.
+   * - C9
+     - lunt schematic replaced some outputs when another could not be written, and wrote its temporary file into a
+       directory named like an output while reporting success.
+     - high
+     - Every file is written and read back in a temporary folder beside OUTDIR, then moved in; the old files are
+       put back when a move fails.
+     - tests/schematic.test, schematic-allornone-1 to -7.
+   * - C10
+     - A size of 1e999 was written as w=Infu with exit 0.
+     - high
+     - Sizes go through the number reader; a length must be above 0 and a count whole.
+     - tests/schematic.test, the schematic-value-refuse and -accept cases and schematic-value-json-nan.
+   * - C11
+     - bin/lunt showed stack traces for refusals, exited 0 with no command, and took extra arguments.
+     - medium
+     - A refusal is one line with exit 1; any other error is reported as a defect of Lunt with its stack trace.
+     - tests/cli.test; tests/schematic.test, schematic-file-cli-1.
+   * - C12
+     - No ngspice run was bounded: a simulator that never returned held lunt tables and every bench test.
+     - high
+     - lunt/run.tcl runs every deck under a hang guard, ngspice's iteration limits bound each analysis, and each
+       transient has a ``stop after`` count that the runner refuses when reached.
+     - tests/run.test, run-hang-version, -tables, -bench, -corner-runs, run-step-count-hit and -clear;
+       tests/cm_loop.test, cm_loop-stop-after-refused.
+   * - C13
+     - run_decks with jobs 0 waited for ever.
+     - medium
+     - The job count must be a whole number of at least 1.
+     - tests/run.test, run-jobs-refused.
+   * - C14
+     - corner_runs dropped the error of a name printed twice and kept empty values.
+     - medium
+     - The error is kept among the corner's errors.
+     - tests/run.test, run-printed-twice.
+   * - C15
+     - pm_overshoot_agree checked a number and computed with the raw text, so 010 was eight.
+     - low
+     - It computes with the parsed value, as window does.
+     - tests/cm_loop.test, agree-leading-zero.
+   * - C16
+     - The common-mode loop's second method (step overshoot within 10 points) could not fail.
+     - high
+     - A second simulation breaks the loop at cmc with a replica load (benches/cm_replica.sp) and must agree with
+       the double injection within 3 deg and 5 %. The overshoot is printed as information.
+     - tests/cm_loop.test, cm_loop-CORNER-two-methods at seven corners; copies with the loop gain halved, doubled
+       and read in the swapped sense are refused (cm_loop-halved, -doubled, -swapped-sense).
+   * - C17
+     - tests/all.tcl ignored a test file's non-zero exit once tcltest had printed totals.
+     - high
+     - A non-zero exit fails the run.
+     - tests/harness.test, harness-crash-after-totals and -exit-after-totals.
+   * - C18
+     - lookup-time asserted only a count while its name promised a time.
+     - low
+     - The test checks that 1000 look-ups repeat their result (lookup-repeatable); the time is printed by
+       benchmarks/lookup-time.tcl, run on request.
+     - tests/lookup.test, lookup-repeatable.
+   * - C19
+     - rules/guard_ring.py picks a ring and a Metal1 piece by count and broke ties by KLayout's polygon order, with
+       no case in both orders.
+     - medium
+     - A tie goes to the lowest, then leftmost candidate by its bounding box.
+     - tests/guard_ring.test, guard_ring-8.12 to -8.19.
+   * - C20
+     - tests/cm_loop.test said 60 deg predicts 9.48 %; the function gives 8.77 %.
+     - low
+     - Corrected.
+     - tests/cm_loop.test, overshoot-60 and agree-just-past.
+   * - C21
+     - tests/ota_op.test compares the extracted OTA with device points that were themselves simulated, so every
+       ratio is 1.0000.
+     - medium
+     - The test says it compares two simulations. The check of predictions made from equations is open
+       (lunt:part:check).
+     - Open.
+   * - C22
+     - README named tests/faults/, which did not exist.
+     - low
+     - README says what tests/ holds.
+     - README.md.

@@ -17,9 +17,11 @@ The plan is in the project's architecture document (shared with the project, not
     make          # builds every netlist and layout from source into build/
     make test     # runs the tests; the last line is "N passed, N failed"
 
-`make` runs `bin/lunt schematic` (sized schematics from blocks/lunt_vga/hand-sizes.json), xschem (netlists),
-KLayout with the kit's SG13_dev PCells (layouts) and `signoff extract` (extracted netlists for the project's
-own benches). `make test` runs tests/all.tcl, which runs each tests/*.test file in tclsh.
+`make` first holds blocks/lunt_vga/datasheet.yaml equal to the locked limits (`bin/lunt datasheet ... --limits`),
+then runs `bin/lunt tables`, `bin/lunt schematic` (sized schematics from blocks/lunt_vga/hand-sizes.json), xschem
+(netlists), KLayout with the kit's SG13_dev PCells (layouts) and `signoff extract` (extracted netlists for the
+project's own benches). `make test` runs tests/all.tcl, which runs each tests/*.test file in tclsh.
+Lunt and its tests run ngspice through lunt/run.tcl, which bounds every run.
 
 ## Sign-off
 
@@ -34,11 +36,14 @@ signoff/pending, the one list of open items; CI prints it on every run.
 ## Layout of the repository
 
 - bin/lunt: the command; lunt/: its Tcl package; lunt/topology/fd_miller/: template schematics.
-- blocks/lunt_vga/: hand-sizes.json, the hand calculation, the layout scripts (layout/), written schematics.
-- benches/: ngspice decks. rules/: own layout rule checks. views/: LEF and Verilog-A.
-- docs/review.md: each design-review finding and the test or run that covers it.
+- blocks/lunt_vga/: the datasheet, hand-sizes.json, the hand calculation, the layout scripts (layout/), written
+  schematics.
+- benches/: ngspice decks. rules/: own layout rule checks. benchmarks/: timing scripts, run on request.
+- doc/design_review.rst: each review finding, its severity, its fix and the test or run that covers it.
 - signoff/: vga.toml, vga.limits.toml (locked), pending.
-- tests/: tcltest files; tests/cases/ (own inputs), tests/fixtures/ (files from elsewhere), tests/faults/ (patches).
+- tests/: tcltest files and their own inputs in tests/cases/. There are no files from elsewhere yet
+  (tests/fixtures/) and no planted design faults yet (tests/faults/); the faults of the plan are rows of
+  signoff/pending.
 
 ## Needs
 

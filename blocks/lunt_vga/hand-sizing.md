@@ -298,7 +298,7 @@ only if lunt_cmfb senses the outputs there. Outputs near vss turn off an NMOS se
 vdd turn off a PMOS one. With its sensing off, lunt_cmfb's output goes where its own bias takes it.
 If that is the rail of the state, the state holds: a latch.
 
-The second review of the plan (case S1 of docs/review.md) describes the state with both outputs low:
+The second review of the plan (case S1 of the design review table) describes the state with both outputs low:
 the first-stage loads hold x1 and x2 at vdd and the sinks M8, M9 hold the outputs at 0 V. In this OTA that
 state comes with cmc low (loads fully on). It ends only if lunt_cmfb then drives cmc up, towards vdd, which
 turns M3 and M4 off; the pair, weakly on with its gates near 0.3 V, then pulls x1 and x2 down and M6, M7
@@ -579,8 +579,29 @@ the overshoot that cm_pm_deg predicts by the second-order relation (lunt::check:
 | fs | 0.5989 | 52.99 | 37.95 | 61.9 | 3.44 | 7.20 |
 
 By these figures every corner lies within the test's limits: vocm_v within 0.6 V +- 30 mV (largest
-offset 2.1 mV, ss_hot), cm_pm_deg at least 45 deg (lowest 56.2 deg, ff_cold), and the measured
-overshoot within 10 points of the predicted one (largest gap 4.12 points, ff_hot).
+offset 2.1 mV, ss_hot) and cm_pm_deg at least 45 deg (lowest 56.2 deg, ff_cold). The measured overshoot
+sits 1.5 to 4.4 times under the second-order prediction, so the overshoot cannot serve as a second method
+and is printed as information only (review of the first cells, finding C16).
+
+The second method is a second simulation of the same loop gain. benches/cm_replica.sp breaks the loop at
+cmc for AC only and loads lunt_cmfb's output with a replica lunt_ota at the same operating point, and
+T = -v(cmc_fb)/v(cmc_ota). Run: tests/cm_loop.test, 2026-12-19.
+
+| corner | cm_pm_deg, replica (deg) | cm_ugf_mhz, replica (MHz) | cm_t0_db, replica (dB) |
+|---|---|---|---|
+| tt | 61.88, 61.90 | 37.486, 37.493 | 52.577, 52.577 |
+| ss_hot | 67.16, 67.17 | 22.723, 22.724 | 49.163, 49.163 |
+| ss_cold | 66.81, 66.79 | 37.743, 37.741 | 52.083, 52.083 |
+| ff_hot | 57.84, 57.86 | 34.820, 34.825 | 53.850, 53.850 |
+| ff_cold | 56.25, 56.30 | 55.274, 55.297 | 54.118, 54.118 |
+| sf | 61.93, 61.95 | 37.114, 37.117 | 51.963, 51.963 |
+| fs | 61.86, 61.88 | 37.946, 37.951 | 52.995, 52.995 |
+
+The two methods agree within 0.06 deg, 0.04 % in unity-gain frequency and 0.00 % in loop gain, against
+limits of 3 deg and 5 %. Copies of the double injection's post-processing with the loop gain halved
+(71.5 deg, 20.1 MHz) or doubled (45.5 deg, 67.6 MHz), or read in the swapped sense, are refused. Without
+the replica load the broken loop read about 10 deg high (71.6 deg at tt), because the load of lunt_ota's
+cmc input sets the pole at cmc.
 
 Against the same test's run with the 6 um sensing devices (2026-12-19): cm_ugf_mhz at tt rose from 26.65
 to 37.49 MHz, cm_pm_deg at tt fell from 70.5 to 61.9 deg, the lowest cm_pm_deg fell from 66.9 to 56.2 deg
