@@ -5,12 +5,12 @@ export PDK_ROOT PDK
 KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 export KLAYOUT_PATH
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-SIZES := blocks/lunt_vga/hand-sizes.json
+SIZES := build/lunt_vga/sizes.json
 DATASHEET := blocks/lunt_vga/datasheet.yaml
 CELLS := lunt_ota lunt_cmfb
 
-.PHONY: all datasheet tables schematic netlist layout extract rules copies test clean
-all: datasheet tables netlist layout extract
+.PHONY: all datasheet tables size schematic netlist layout extract rules copies test clean
+all: datasheet tables size netlist layout extract
 
 # The datasheet must equal the locked limits before anything is sized from it.
 datasheet: build/lunt_vga/datasheet.checked
@@ -23,6 +23,11 @@ build/lunt_vga/datasheet.checked: $(DATASHEET) signoff/vga.limits.toml lunt/data
 tables: build/tables/index.tsv
 build/tables/index.tsv: lunt/tables.tcl lunt/run.tcl bin/lunt $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models/cornerMOSlv.lib $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models/cornerRES.lib
 	bin/lunt tables -j 2 build/tables
+
+# The sizes of lunt_vga's cells from the datasheet and the tables (lunt size), and the sizing log.
+size: build/lunt_vga/sizes.json
+build/lunt_vga/sizes.json: build/lunt_vga/datasheet.checked build/tables/index.tsv signoff/pending lunt/sizer.tcl lunt/topology/fd_miller.tcl lunt/lookup.tcl lunt/datasheet.tcl lunt/number.tcl bin/lunt
+	bin/lunt size $(DATASHEET) build/lunt_vga --pending signoff/pending
 
 schematic: $(CELLS:%=build/lunt_vga/xschem/%.sch)
 build/lunt_vga/xschem/%.sch: lunt/topology/fd_miller/%.sch lunt/topology/fd_miller/%.sym $(SIZES) build/lunt_vga/datasheet.checked lunt/xschem.tcl lunt/paths.tcl lunt/number.tcl bin/lunt
@@ -48,9 +53,10 @@ build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice signoff/vga.toml
 rules: layout
 	for cell in $(CELLS); do klayout -zz -r rules/guard_ring.py -rd gds=build/gds/$$cell.gds -rd cell=$$cell || exit 1; done
 
-# The committed copies of written views (signoff's [[rebuilt]] holds them equal to the built ones).
-copies: schematic
+# The committed copies of written views and of the sizes (signoff's [[rebuilt]] holds them equal to the built ones).
+copies: schematic size
 	cp build/lunt_vga/xschem/*.sch build/lunt_vga/xschem/*.sym blocks/lunt_vga/xschem/
+	cp build/lunt_vga/sizes.json build/lunt_vga/sizing-log.md blocks/lunt_vga/
 
 test: all
 	tclsh tests/all.tcl

@@ -3,7 +3,8 @@ Design review table
 
 Each finding of a review of Lunt appears here once, with the case that showed it, its severity, the fix or the
 reason for none, and the test or run that covers it. Findings O, L and B come from the design review of the Lunt
-plan, S from the second review of the plan, and C from the review of the first cells. A finding marked open names
+plan, S from the second review of the plan, C from the review of the first cells, and D from the runs of the
+hand-sized cells that the equation sizer answers. A finding marked open names
 the row of signoff/pending that holds it.
 
 Severity is high where the fault lets a wrong design or a wrong figure pass, medium where it stops work or hides
@@ -74,18 +75,25 @@ Design review of the plan
    * - L5
      - One unmet row stops the build and hides the best figures.
      - medium
-     - .ci/run prints signoff/pending on every exit. sizes.best.json is open (lunt:part:sizer).
-     - .ci/run's exit trap, in every CI run.
+     - .ci/run prints signoff/pending on every exit. An infeasible lunt size writes sizes.best.json with each unmet
+       row, its corner and its best value; ``make`` builds from it only when signoff/pending holds each of those
+       rows as out of reach (``--pending``).
+     - tests/size.test, size-infeasible, size-infeasible-best, size-infeasible-pending, size-out-of-reach.
    * - B1
      - Loop phase margin at code 0, ff_cold, about 39 deg with the input pole.
      - high
-     - Open: lunt:part:sizer (equation 7) and lunt:part:bench_loop.
-     - Open.
+     - Equation 7 of lunt size takes beta(s) with the input pole, the switch and a feedback capacitor a code; codes 0
+       to 7 get one, and the capacitor's load on the output moves p2. The loop bench of lunt_vga is open
+       (lunt:part:bench_loop).
+     - The sizing log, equation 7 (least 69.8 deg, code 0, ff_hot); blocks/lunt_vga/sizing-check.md, benches/ota_loop.sp
+       at code 0 on the extracted cells (63.3 to 75.3 deg, 5 to 8 % under the prediction).
    * - B2
      - Input noise at ss_hot about 21.9 nV/rtHz with the switches' share.
      - high
-     - Open: lunt:part:sizer (equation 1) and the noise bench.
-     - Open.
+     - Equation 1 of lunt size gives the resistors, the code-8 switch (sized for a tenth of the budget) and the OTA
+       their shares at every corner. The noise bench of lunt_vga is open (lunt:part:bench_noise).
+     - The sizing log, equation 1 (15.56 nV/rtHz at ss_hot); blocks/lunt_vga/sizing-check.md, 15.71 nV/rtHz on the
+       extracted cells with ideal resistors.
    * - B3
      - Same as L2.
      - medium
@@ -94,13 +102,16 @@ Design review of the plan
    * - B4
      - A joint grid makes lunt size take about 90 minutes.
      - medium
-     - Open: the ordered search and its 30 s test (lunt:part:sizer).
-     - benchmarks/lookup-time.tcl prints the time of one look-up on request.
+     - Each device is fixed from its own grid in order; only the ladder unit and the GBW margin are searched jointly
+       (18 candidates); the tables that the corners use are loaded alone.
+     - benchmarks/size-time.sh prints the time on two cores and the candidate count; benchmarks/lookup-time.tcl the
+       time of one look-up. A figure of speed is not a test.
    * - B5
      - SNR at ss_hot about 56 dB against 60 dB.
      - low
-     - Open: lunt:part:sizer (equation 1) and the noise bench. The row is a stretch row.
-     - Open.
+     - Equation 1 logs the band average from 1 kHz to 2 MHz and the SNR it allows. The sized design gives 59.5 dB at
+       ss_hot, under the stretch row's 60 dB; the noise bench is open.
+     - The sizing log, equation 1.
 
 Second review of the plan
 -------------------------
@@ -267,3 +278,42 @@ Review of the first cells
      - low
      - README says what tests/ holds.
      - README.md.
+
+Runs of the hand-sized cells
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - The hand-sized lunt_ota with 4 kohm input resistors gave 21.9 to 35.8 nV/rtHz at 100 kHz, over the 20 nV/rtHz
+       limit at every corner; flicker of the loads and the pair dominated.
+     - high
+     - lunt size sizes the ladder (R_a(8) 1.9 kohm), the code-8 switch, the pair and the loads from the noise budget
+       at every corner.
+     - blocks/lunt_vga/sizing-check.md: 9.95 to 15.71 nV/rtHz on the extracted cells with ideal code-8 resistors.
+   * - D2
+     - Gain error -0.562 dB and bandwidth 2.77 MHz at ss_hot.
+     - high
+     - Equations 3 and 12: the GBW is sized at the worst corner with a margin, and the taps are pre-corrected by the
+       loop-gain loss at tt. The remaining spread is -0.197 dB at ss_hot against the 0.15 dB target.
+     - blocks/lunt_vga/sizing-check.md: bandwidth 5.69 to 15.45 MHz; the loss against R_f / R_a within 0.013 dB of
+       the prediction at code 8.
+   * - D3
+     - The tail M5 kept 20.5 mV of headroom at ss_hot.
+     - medium
+     - Equation 10 holds every lunt_ota device to 50 mV at every corner (least 57 mV, the bias diode M10 at ff_hot). lunt_cmfb's tails
+       keep 35.5 mV at ss_hot with its present sensing devices (lunt:part:sizer).
+     - The sizing log, equation 10.
+   * - D4
+     - The tables were built for one 5 um finger while the cells drew fingers of 2 to 4 um; ID/W at L 1 um spanned
+       18.0 to 24.8 uA/um over W.
+     - medium
+     - The tables are built from 8 fingers of 5 um, and every sized device is drawn in fingers of 5 um.
+     - tests/lookup.test, the finger-count cases (8 fingers within 0.64 %; 4 and 20 fingers a listed miss on Cgd/W).

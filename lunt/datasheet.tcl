@@ -639,6 +639,7 @@ proc lunt::datasheet::datasheet_command {args} {
 
 # Reads signoff's limits file (TOML) through python3's tomllib. Returns a dict:
 #   corners: the [[corner]] names in order,
+#   conditions: name => {process vdd temp res cap and each of its params},
 #   rows:    name => {figure minimum maximum unit stretch at samples}; minimum, maximum and samples are ""
 #            where the row has none; at is a dict (condition => value).
 proc lunt::datasheet::limits_rows {file} {
@@ -651,7 +652,9 @@ with open(sys.argv[1], "rb") as f:
 def text(v):
     return "-" if v is None else repr(v) if isinstance(v, float) else str(v)
 for c in d.get("corner", []):
-    print("corner\t" + c["name"])
+    params = ",".join(k + "=" + text(v) for k, v in c.get("params", {}).items()) or "-"
+    print("\t".join(["corner", c["name"], str(c.get("process", "-")), text(c.get("vdd")), text(c.get("temp")),
+                     str(c.get("res", "typ")), str(c.get("cap", "typ")), params]))
 for s in d.get("spec", []):
     at = ",".join(k + "=" + text(v) for k, v in s.get("at", {}).items()) or "-"
     print("\t".join(["row", s["name"], s.get("figure", "-"), text(s.get("min")), text(s.get("max")),
@@ -662,12 +665,33 @@ print("end")
         refuse $file "" "" "python3's tomllib could not read it ($python): $out"
     }
     set corners {}
+    set conditions {}
     set rows {}
     set ended 0
     foreach line [split $out \n] {
         set fields [split $line \t]
         switch -- [lindex $fields 0] {
-            corner { lappend corners [lindex $fields 1] }
+            corner {
+                if {[llength $fields] != 8} { refuse $file "" "" "unparsed line from tomllib: '$line'" }
+                lassign $fields - name process vdd temp res cap params
+                if {[dict exists $conditions $name]} { refuse $file "" corner.$name "a corner named twice" }
+                set corner [dict create process $process res $res cap $cap]
+                foreach key {vdd temp} {
+                    set value [lunt::number [set $key] err]
+                    if {$err ne ""} { refuse $file "" corner.$name.$key "the value is $err" }
+                    dict set corner $key $value
+                }
+                if {$params ne "-"} {
+                    foreach pair [split $params ,] {
+                        lassign [split $pair =] key text
+                        set value [lunt::number $text err]
+                        if {$err ne ""} { refuse $file "" corner.$name.params.$key "the value is $err" }
+                        dict set corner $key $value
+                    }
+                }
+                lappend corners $name
+                dict set conditions $name $corner
+            }
             row {
                 if {[llength $fields] != 9} { refuse $file "" "" "unparsed line from tomllib: '$line'" }
                 lassign $fields - name figure min max unit stretch at samples
@@ -690,7 +714,7 @@ print("end")
         }
     }
     if {!$ended} { refuse $file "" "" "tomllib's output has no end line" }
-    return [dict create corners $corners rows $rows]
+    return [dict create corners $corners conditions $conditions rows $rows]
 }
 
 # Two limits are equal when both are absent or both are numbers of equal value.

@@ -43,9 +43,9 @@ test cli-help-extra {bin/lunt help with an argument is refused} -body {
 } -result {1 {} {lunt: help takes no arguments}}
 
 test cli-unknown {an unknown command is refused with the usage} -body {
-    lassign [run_lunt size] status out err
+    lassign [run_lunt frobnicate] status out err
     list $status $out [lindex [split $err \n] 0]
-} -result {1 {} {lunt: unknown command 'size'}}
+} -result {1 {} {lunt: unknown command 'frobnicate'}}
 
 test cli-extra-arguments {extra arguments are refused by each command, one line and exit 1} -body {
     set got {}

@@ -1,11 +1,11 @@
-# tests/guard_ring.test: rules/guard_ring.py on the built lunt_ota, on edited copies and on test-made layouts
+# tests/guard_ring.test: rules/guard_ring.py on a lunt_ota drawn here, on edited copies and on test-made layouts
 package require tcltest 2
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set rule [file join $root rules guard_ring.py]
 set edit [file join $root tests guard_ring_edit.py]
-set built [file join $root build gds lunt_ota.gds]
+set small [file join $root tests cases sizes-small.json]
 if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
 set env(KLAYOUT_PATH) [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
@@ -14,7 +14,7 @@ set env(TMPDIR) [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
 set runs 0
 file delete -force $tmp
 file mkdir $tmp
-set missing_built "build/gds/lunt_ota.gds is missing: run make layout first"
+set built [file join $tmp lunt_ota.gds]
 
 proc spit {path bytes} {
     set f [open $path wb]
@@ -78,13 +78,17 @@ proc findings {output} {
     return [lrange [split $output \n] 0 end-1]
 }
 
-# ---- make every copy and test-made layout, then run every check ----
+# ---- draw lunt_ota, make every copy and test-made layout, then run every check ----
+lassign [run klayout -zz -r [file join $root blocks lunt_vga layout lunt_ota.py] -rd sizes=$small -rd out=$built] \
+    drawn drawn_note
+set missing_built "lunt_ota was not drawn from tests/cases/sizes-small.json (exit $drawn): $drawn_note"
+set have_built [expr {$drawn eq "0" && [file exists $built]}]
 set demos {demo demo_gap_1um demo_gap_10nm demo_corner demo_m1cut_10nm demo_label_off demo_rings_1_2 demo_rings_2_1 demo_no_device demo_one_cont demo_no_cont
     demo_m1_split_1_2 demo_m1_split_2_1 demo_rings_tie_tall_left demo_rings_tie_tall_right demo_m1_split_tie_wide_left
     demo_m1_split_tie_wide_right demo_m1_split_tie_thin_left demo_m1_split_tie_thin_right}
 set copies {gap m1cut m1strip noring move nolabel pcell_activ}
 set made_demos [catch {edits $demos} demos_note]
-set made_copies [expr {[file exists $built] ? [catch {edits [concat count $copies] $built} copies_note] : 2}]
+set made_copies [expr {$have_built ? [catch {edits [concat count expect $copies] $built} copies_note] : 2}]
 set fingers [expr {$made_copies == 0 && [regexp {fingers = (\d+)} $copies_note -> n] ? $n : -1}]
 spit $tmp/text.gds "this is a text file, not a GDS stream\n"
 if {!$made_demos} {
@@ -92,7 +96,7 @@ if {!$made_demos} {
     spit $tmp/truncated.gds $head
 }
 set cases {}
-if {[file exists $built]} { lappend cases [list built $built lunt_ota] }
+if {$have_built} { lappend cases [list built $built lunt_ota] }
 if {$made_copies == 0} { foreach c $copies { lappend cases [list $c $tmp/$c.gds lunt_ota] } }
 if {!$made_demos} {
     foreach d $demos { lappend cases [list $d $tmp/$d.gds guard_demo] }
@@ -110,30 +114,53 @@ proc got {key} {
     error $demos_note
 }
 
-# ---- 1: the built lunt_ota passes ----
-test guard_ring-1.1 {the built lunt_ota passes, one line, every device counted (ng of its nmos and pmos PCells)} -body {
-    if {![file exists $built]} { error $missing_built }
+# The findings that an edit must give: one line WHAT for each device that tests/guard_ring_edit.py expects
+# outside, from its box queries on the drawn lunt_ota. An edit that puts no device outside is an error.
+proc expected {edit what} {
+    global copies_note
+    got $edit
+    if {![regexp -line "^expect $edit: (.*)\$" $copies_note -> points]} { error "no expectation for $edit" }
+    set out [lmap {- x y} [regexp -all -inline {\(([-0-9.]+), ([-0-9.]+)\)} $points] {
+        format "guard_ring: lunt_ota: device at (%s, %s) um %s" $x $y $what
+    }]
+    if {![llength $out]} { error "the edit $edit puts no device outside" }
+    return $out
+}
+
+# 1 when two lists of lines hold the same lines, whatever their order; else what is missing and extra.
+proc same {lines want} {
+    set missing {}
+    set extra {}
+    foreach l $want { if {$l ni $lines} { lappend missing $l } }
+    foreach l $lines { if {$l ni $want} { lappend extra $l } }
+    if {[llength $lines] == [llength $want] && ![llength $missing] && ![llength $extra]} { return 1 }
+    return [list [llength $lines] lines against [llength $want] missing $missing extra $extra]
+}
+
+# ---- 1: the drawn lunt_ota passes ----
+test guard_ring-1.1 {the drawn lunt_ota passes, one line, every device counted (ng of its nmos and pmos PCells)} -body {
+    if {!$have_built} { error $missing_built }
     lassign [got built] status output
     list $status [regexp {^guard_ring: lunt_ota: PASS, (\d+) devices inside one ring tied to vss$} $output -> n] \
         [expr {$fingers > 0 && $n == $fingers}]
 } -result {0 1 1}
 
-test guard_ring-1.2 {the second form, $PYTHON_EXE rules/guard_ring.py PATH NAME, passes the built lunt_ota alike} -body {
-    if {![file exists $built]} { error $missing_built }
+test guard_ring-1.2 {the second form, $PYTHON_EXE rules/guard_ring.py PATH NAME, passes the drawn lunt_ota alike} -body {
+    if {!$have_built} { error $missing_built }
     lassign [run $python $rule $built lunt_ota] status output
     list $status [expr {$output eq [lindex [got built] 1]}]
 } -result {0 1}
 
 # ---- 2: a 1 um gap cut through the outer ring's bottom bar ----
-# The gap opens the ring's bottom hole, which holds the first mirror row of blocks/lunt_vga/layout/lunt_ota.py:
-# 12 units of 2 fingers (pattern_a) and a 1-finger dummy at each end, 26 devices, all at one height.
-test guard_ring-2.1 {a 1 um gap through the outer ring fails the 26 devices of the opened hole} -body {
+# The gap opens the ring's bottom hole. The devices expected outside are the gates inside the box between the
+# ring's bottom bar, its first strip and its side bars. Each case below also holds the check's exit status
+# on the whole layout, 0.
+test guard_ring-2.1 {a 1 um gap through the outer ring fails every device of the opened hole and no other} -body {
     lassign [got gap] status output
-    set lines [findings $output]
-    set outside [lsearch -all -regexp $lines {^guard_ring: lunt_ota: device at \([-0-9.]+, [-0-9.]+\) um lies outside the ring$}]
-    set heights [lsort -unique [lmap l $lines {regexp -inline {, [-0-9.]+\) um} $l}]]
-    list $status [llength $lines] [llength $outside] [llength $heights] [lindex [split $output \n] end]
-} -result {1 26 26 1 {guard_ring: lunt_ota: FAIL, 26 findings}}
+    set want [expected gap "lies outside the ring"]
+    list [lindex [got built] 0] $status [same [findings $output] $want] \
+        [expr {[lindex [split $output \n] end] eq "guard_ring: lunt_ota: FAIL, [llength $want] findings"}]
+} -result {0 1 1 1}
 
 test guard_ring-2.2 {the second form gives the same lines on the copy with the gap} -body {
     lassign [got gap] - expected
@@ -142,18 +169,15 @@ test guard_ring-2.2 {the second form gives the same lines on the copy with the g
 } -result {1 1}
 
 # The copy keeps its PCell cells, and the ptap1 cell of the ring's bottom and top bars has no Activ in the file.
-# KLayout with the kit loaded redraws that cell from SG13_dev on reading (one ptap polygon with 5 holes); the
-# check unregisters the libraries first and judges the file. Both holes at the bars open: the first mirror row
-# (26 devices, as in guard_ring-2.1) and the PMOS row, two heights in all.
-test guard_ring-2.3 {a ring bar whose PCell cell lost its Activ in the file fails, in both forms alike} -body {
+# KLayout with the kit loaded redraws that cell from SG13_dev on reading; the check unregisters the libraries
+# first and judges the file. Both holes at the bars open: the devices expected outside are the gates inside the
+# box above the bottom bar and the box below the top bar.
+test guard_ring-2.3 {a ring bar whose PCell cell lost its Activ in the file fails the devices of both opened holes, in both forms alike} -body {
     lassign [got pcell_activ] status output
-    set lines [findings $output]
-    set heights [lsort -unique [lmap l $lines {regexp -inline {, [-0-9.]+\) um} $l}]]
+    set want [expected pcell_activ "lies outside the ring"]
     lassign [run $python $rule $tmp/pcell_activ.gds lunt_ota] - second
-    list $status [expr {[llength $lines] > 26}] \
-        [expr {[llength [lsearch -all $lines "*lies outside the ring"]] == [llength $lines]}] [llength $heights] \
-        [expr {$second eq $output}]
-} -result {1 1 1 2 1}
+    list [lindex [got built] 0] $status [same [findings $output] $want] [expr {$second eq $output}]
+} -result {0 1 1 1}
 
 # ---- 3: no ring ----
 test guard_ring-3.1 {a copy with all ptap diffusion removed fails: no ring, and every device outside} -body {
@@ -162,21 +186,20 @@ test guard_ring-3.1 {a copy with all ptap diffusion removed fails: no ring, and 
     list $status [lindex $lines 0] [expr {[llength [lsearch -all $lines "*lies outside the ring"]] == $fingers}]
 } -result {1 {guard_ring: lunt_ota: no closed ring of ptap diffusion (Activ 1/0 and pSD 14/0 outside NWell 31/0) in the cell} 1}
 
-# ---- 4: one device outside ----
-test guard_ring-4.1 {a copy with one nmos instance (1 finger) moved 10 um left of the ring fails on that device only} -body {
+# ---- 4: one instance outside ----
+# The devices expected outside are the gates of the moved instance's cell, placed where the edit puts it.
+test guard_ring-4.1 {a copy with its lowest nmos instance moved 10 um left of the ring fails on that instance's fingers only} -body {
     lassign [got move] status output
-    set lines [findings $output]
-    set x [expr {[regexp {device at \(([-0-9.]+), } [lindex $lines 0] -> x] ? $x : 0}]
-    list $status [llength $lines] [string match "*lies outside the ring" [lindex $lines 0]] [expr {$x < -10.0}]
-} -result {1 1 1 1}
+    set want [expected move "lies outside the ring"]
+    list [lindex [got built] 0] $status [same [findings $output] $want]
+} -result {0 1 1}
 
 # ---- 5: the ring's Metal1 cut, diffusion whole ----
-test guard_ring-5.1 {a 1 um cut through the ring's Metal1 only fails the 26 devices of the opened hole} -body {
+test guard_ring-5.1 {a 1 um cut through the ring's Metal1 only fails every device of the opened hole and no other} -body {
     lassign [got m1cut] status output
-    set lines [findings $output]
-    list $status [llength $lines] \
-        [llength [lsearch -all $lines "*lies inside the ring's diffusion but outside a closed loop of its Metal1"]]
-} -result {1 26 26}
+    set want [expected m1cut "lies inside the ring's diffusion but outside a closed loop of its Metal1"]
+    list [lindex [got built] 0] $status [same [findings $output] $want]
+} -result {0 1 1}
 
 # A cut in the Metal1 of the first strip joins two holes of the ring's Metal1 into one closed hole: by the
 # check's definition (rules/guard_ring.py) every device still lies inside the ring's Metal1, and the copy passes.

@@ -5,11 +5,15 @@
 # Edits of the copy of src (cell NAME); each reads src afresh, flattens the cell (all but pcell_activ), then edits the flat shapes
 # (an edit inside a PCell cell would be redrawn by the kit's library when KLayout reads the copy):
 #   count    writes nothing; prints "fingers = N", the sum of the ng parameters of the nmos and pmos PCells
+#   expect   writes nothing; prints "expect EDIT: (x, y) ..." for gap, m1cut, pcell_activ and move, the gate centres
+#            (GatPoly AND Activ, um) of the devices that the edit puts outside the ring, found from the source's
+#            own geometry by box queries and not by the check's hole search
 #   gap      cuts a 1 um wide gap through the bottom bar of the outer ring: Activ, pSD, Cont, Metal1 8/0 and 8/2
 #   m1cut    cuts the same 1 um gap through Metal1 8/0 and 8/2 only; the diffusion stays whole
 #   m1strip  cuts a 1 um gap through Metal1 8/0 and 8/2 of the first ptap strip above the bottom bar
 #   noring   removes all ptap diffusion (Activ AND pSD, NOT NWell) from Activ and Cont
-#   move     moves the nmos PCell instance with the lowest (y, x) to 10 um left of the ring, before flattening
+#   move     moves the nmos PCell instance with the lowest (y, x) left, its right edge 10 um left of the ring,
+#            before flattening
 #   nolabel  removes every "vss" text from Metal1 label 8/25 and Metal1 pin 8/2
 #   pcell_activ  clears Activ inside the ptap1 PCell cell of the lowest ptap1 instance (the ring's bottom bar) and
 #            writes the copy hierarchical: KLayout with the kit loaded would redraw that cell on reading, so the
@@ -91,6 +95,86 @@ def bar_cut(ly, cell, n):
     return pya.Box(xc - 500, pieces[n].bottom - 300, xc + 500, pieces[n].top + 100)
 
 
+def pieces_across(ly, cell):
+    """The ring's horizontal pieces (the bottom bar, the strips, the top bar) as boxes, bottom up: the ptap
+    crossing a 1 um wide line at the ring's middle."""
+    box = outer_ring(ly, cell).bbox()
+    xc = (box.center().x // GRID) * GRID
+    probe = (ptap_of(ly, cell) & pya.Region(pya.Box(xc - 500, box.bottom, xc + 500, box.top))).merged()
+    return sorted((p.bbox() for p in probe.each()), key=lambda b: b.bottom)
+
+
+def inner_x(ly, cell):
+    """The inner edges of the ring's left and right bars: the ptap crossing a 1 nm high line at the middle of
+    the lowest hole, nearest the ring's outer edges."""
+    box = outer_ring(ly, cell).bbox()
+    pieces = pieces_across(ly, cell)
+    yc = (pieces[0].top + pieces[1].bottom) // 2
+    probe = (ptap_of(ly, cell) & pya.Region(pya.Box(box.left, yc, box.right, yc + 1))).merged()
+    bars = sorted((p.bbox() for p in probe.each()), key=lambda b: b.left)
+    if len(bars) < 2 or bars[0].left != box.left or bars[-1].right != box.right:
+        raise RuntimeError("the ring's side bars were not found")
+    return bars[0].right, bars[-1].left
+
+
+def gate_centres(ly, cell, box=None, trans=None):
+    """Centres (um) of the gates, GatPoly AND Activ, of the cell's hierarchy; with box, of those inside it."""
+    gates = (layer_region(ly, cell, (5, 0)) & layer_region(ly, cell, L_ACTIV)).merged()
+    if trans is not None:
+        gates.transform(trans)
+    if box is not None:
+        gates = gates.inside(pya.Region(box))
+    return [(p.bbox().center().x * ly.dbu, p.bbox().center().y * ly.dbu) for p in gates.each()]
+
+
+def lowest_nmos(ly, top):
+    nmos = [i for i in top.each_inst() if ly.cell(i.cell_index).basic_name() == "nmos"]
+    if not nmos:
+        raise RuntimeError("no nmos PCell instance in the source cell")
+    return min(nmos, key=lambda i: (i.trans.disp.y, i.trans.disp.x))
+
+
+def moved_away(ly, top, inst):
+    """The instance's transformation moved left until its right edge lies 10 um left of the ring."""
+    box = outer_ring(ly, top).bbox()
+    x = box.left - 10000 - (inst.bbox().right - inst.trans.disp.x)
+    return pya.Trans(inst.trans.rot, inst.trans.is_mirror(), x, inst.trans.disp.y)
+
+
+def lowest_ptap1(ly, top):
+    bars = [i for i in top.each_inst() if ly.cell(i.cell_index).basic_name() == "ptap1"]
+    if not bars:
+        raise RuntimeError("no ptap1 PCell instance in the source cell")
+    return min(bars, key=lambda i: (i.trans.disp.y, i.trans.disp.x))
+
+
+def expected(src, name, edit):
+    """The gate centres that the edit puts outside the ring, from box queries on the source."""
+    ly, top = read_flat(src, name)
+    if edit == "move":
+        inst = lowest_nmos(ly, top)
+        return gate_centres(ly, ly.cell(inst.cell_index), trans=moved_away(ly, top, inst))
+    pieces = pieces_across(ly, top)
+    if edit in ("gap", "m1cut"):
+        opened = [0]
+    elif edit == "pcell_activ":
+        # the pieces drawn by instances of the cleared ptap1 cell; only the outermost ones open a hole
+        bar = lowest_ptap1(ly, top).cell_index
+        spans = [i.bbox() for i in top.each_inst() if i.cell_index == bar]
+        cleared = [n for n, p in enumerate(pieces) if any(b.contains(p.center()) for b in spans)]
+        if not cleared or any(0 < n < len(pieces) - 1 for n in cleared):
+            raise RuntimeError(f"the cleared ptap1 cell draws pieces {cleared} of {len(pieces)}, not the outer bars")
+        opened = cleared
+    else:
+        raise RuntimeError(f"no expectation for edit {edit}")
+    left, right = inner_x(ly, top)
+    out = []
+    for n in opened:
+        lower, upper = (pieces[0], pieces[1]) if n == 0 else (pieces[-2], pieces[-1])
+        out += gate_centres(ly, top, pya.Box(left, lower.top, right, upper.bottom))
+    return out
+
+
 def read_flat(src, name):
     ly = pya.Layout()
     ly.read(src)
@@ -115,25 +199,19 @@ def edit_copy(src, name, edit, path):
     ly, top = read_flat(src, name)
     note = ""
     if edit == "pcell_activ":
-        bars = [i for i in top.each_inst() if ly.cell(i.cell_index).basic_name() == "ptap1"]
-        if not bars:
-            raise RuntimeError("no ptap1 PCell instance in the source cell")
-        bar = ly.cell(min(bars, key=lambda i: (i.trans.disp.y, i.trans.disp.x)).cell_index)
+        bar = ly.cell(lowest_ptap1(ly, top).cell_index)
         uses = sum(1 for i in top.each_inst() if i.cell_index == bar.cell_index())
         bar.shapes(ly.layer(*L_ACTIV)).clear()
         ly.write(path)
         return f"cleared Activ inside the PCell cell {bar.name} ({uses} instances), not flattened"
     if edit == "move":
-        box = outer_ring(ly, top).bbox()
-        nmos = [i for i in top.each_inst() if ly.cell(i.cell_index).basic_name() == "nmos"]
-        if not nmos:
-            raise RuntimeError("no nmos PCell instance in the source cell")
-        inst = min(nmos, key=lambda i: (i.trans.disp.y, i.trans.disp.x))
+        inst = lowest_nmos(ly, top)
         old = inst.trans.disp
         ng = ly.cell(inst.cell_index).pcell_parameters_by_name()["ng"]
-        inst.trans = pya.Trans(inst.trans.rot, inst.trans.is_mirror(), box.left - 10000, old.y)
+        trans = moved_away(ly, top, inst)
+        inst.trans = trans
         note = (f"moved the nmos instance at ({old.x * 0.001:.2f}, {old.y * 0.001:.2f}) um (ng={ng}) "
-                f"to x = {(box.left - 10000) * 0.001:.2f} um, 10 um left of the ring")
+                f"to x = {trans.disp.x * 0.001:.2f} um, its right edge 10 um left of the ring")
     top.flatten(-1, True)
     if edit in ("gap", "m1cut", "m1strip"):
         cut = bar_cut(ly, top, 1 if edit == "m1strip" else 0)
@@ -286,6 +364,10 @@ for edit in [e for e in values.get("edits", "").split(",") if e]:
     target = os.path.join(outdir, f"{edit}.gds")
     if edit == "count":
         print(f"fingers = {fingers(src, cell)}")  # noqa: F821  (src and cell come from klayout -rd)
+    elif edit == "expect":
+        for name in ("gap", "m1cut", "pcell_activ", "move"):
+            points = expected(src, cell, name)  # noqa: F821
+            print(f"expect {name}: " + " ".join(f"({x:.2f}, {y:.2f})" for x, y in points))
     elif edit in DEMOS:
         print(f"edit {edit}: {demo(target, **DEMOS[edit])}")
     else:

@@ -2,8 +2,9 @@
 #
 # The currents of hand-predictions.json are device points that hand-sizing-points.sp simulated (hand calculation,
 # section 7), so the comparisons of section (c) set one simulation beside another and their ratios are 1.0000.
-# They hold the extracted and schematic netlists to the hand-sized operating point; they do not check a prediction
-# made from equations. That check comes with lunt check.
+# They hold the hand-sized schematic netlist to the hand-sized operating point; they do not check a prediction made
+# from equations. That check comes with lunt check. The extracted netlist, which `make` builds from lunt size's
+# sizes, is held to its output common mode and every device's headroom.
 package require Tcl 8.6
 package require tcltest
 namespace import ::tcltest::*
@@ -256,17 +257,30 @@ proc branch_signatures {} {
     return $sigs
 }
 
+# The hand-sized lunt_ota's schematic netlist, written and netlisted into a temporary folder: `make` now builds the
+# sized design of lunt size, whose currents the hand calculation does not predict.
+set handdir [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] lunt-ota-op-test-[pid]]
+proc hand_netlist {} {
+    global root handdir sizesfile
+    source [file join $root lunt xschem.tcl]
+    file delete -force $handdir
+    lunt::xschem::schematic $sizesfile [file join $handdir xschem] lunt_ota
+    return [lunt::xschem::netlist [file join $handdir xschem lunt_ota.sch] [file join $handdir netlist]]
+}
+
 set runs {}
 proc get_run {kind} {
     global root runs
     if {![dict exists $runs $kind]} {
-        set netlist [expr {$kind eq "extracted" ? [file join $root build extracted lunt_ota.spice]
-                                                : [file join $root build netlist lunt_ota.spice]}]
-        if {![file exists $netlist]} {
-            set msg [expr {$kind eq "extracted"
-                ? "the extracted netlist build/extracted/lunt_ota.spice is missing: build it with `make extract` (signoff extract signoff/vga.toml lunt_ota)"
-                : "the schematic netlist build/netlist/lunt_ota.spice is missing: build it with `make netlist`"}]
-            dict set runs $kind [list error $msg]
+        if {$kind eq "extracted"} {
+            set netlist [file join $root build extracted lunt_ota.spice]
+            set missing [expr {[file exists $netlist] ? "" : "the extracted netlist build/extracted/lunt_ota.spice is missing: build it with `make extract`"}]
+        } else {
+            set missing ""
+            if {[catch {hand_netlist} netlist]} { set missing "the hand-sized netlist could not be written: $netlist" }
+        }
+        if {$missing ne ""} {
+            dict set runs $kind [list error $missing]
         } elseif {[catch {run_ota_op $netlist $kind} r]} {
             dict set runs $kind [list error $r]
         } else {
@@ -278,7 +292,7 @@ proc get_run {kind} {
     return $r
 }
 
-foreach kind {extracted schematic} {
+foreach kind {extracted hand} {
     test ota_op-$kind-run "benches/ota_op.sp runs on the $kind netlist and prints every figure" -body {
         set r [get_run $kind]
         set missing {}
@@ -302,6 +316,8 @@ foreach kind {extracted schematic} {
         foreach row [dict get $s rows] { if {[dict get $row result] eq "fail"} { lappend bad "[dict get $row name]: [dict get $row reason]" } }
         list [dict get $s pass] $bad
     } -result {1 {}}
+
+    if {$kind ne "hand"} continue
 
     test ota_op-$kind-idd "idd_total_ua of the $kind netlist within 15 % of the simulated hand-sizing point at tt (two simulations, not a prediction)" -body {
         set r [get_run $kind]
@@ -334,10 +350,11 @@ proc flip_cm_sense {bench} {
     return $flipped
 }
 test ota_op-wrong-cm-sense {a copy of the bench with the common-mode loop's sense swapped puts vocm outside 0.57 .. 0.63 V} -body {
-    set netlist [file join $root build netlist lunt_ota.spice]
+    set netlist [file join $root build extracted lunt_ota.spice]
     set r [run_ota_op $netlist flipped flip_cm_sense]
     set v [dict get $r printed vocm_v]
     expr {($v < 0.57 || $v > 0.63) ? "caught" : "vocm_v = $v"}
 } -result caught
 
+file delete -force $handdir
 cleanupTests

@@ -1,5 +1,5 @@
 v {xschem version=3.4.7 file_version=1.2
-* written by lunt schematic from lunt/topology/fd_miller/lunt_cmfb.sch and blocks/lunt_vga/hand-sizes.json; do not edit
+* written by lunt schematic from lunt/topology/fd_miller/lunt_cmfb.sch and build/lunt_vga/sizes.json; do not edit
 * lunt/topology/fd_miller/lunt_cmfb.sch is the fd_miller template of lunt_cmfb, the output common-mode sense and
 * error amplifier of lunt_vga: a differential-difference sense amplifier on lunt_ota's outputs. The template's sizes
 * are placeholders; lunt schematic writes the sized copy (build/<block>/xschem/).
@@ -65,16 +65,16 @@ C {devices/iopin.sym} -220 -150 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -220 -120 0 0 {name=p7 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 270 -30 0 0 {name=M1
 l=1u
-w=8u
-ng=4
+w=60u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 630 -30 0 0 {name=M2
 l=1u
-w=8u
-ng=4
+w=60u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -113,16 +113,16 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -300 0 1 {name=M7
 l=1u
-w=12u
-ng=3
+w=50u
+ng=10
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 -300 0 1 {name=M8
 l=1u
-w=12u
-ng=3
+w=50u
+ng=10
 m=1
 model=sg13_lv_pmos
 spiceprefix=X

@@ -1,5 +1,5 @@
 v {xschem version=3.4.7 file_version=1.2
-* written by lunt schematic from lunt/topology/fd_miller/lunt_ota.sch and blocks/lunt_vga/hand-sizes.json; do not edit
+* written by lunt schematic from lunt/topology/fd_miller/lunt_ota.sch and build/lunt_vga/sizes.json; do not edit
 * lunt/topology/fd_miller/lunt_ota.sch is the fd_miller template of lunt_ota, a fully differential two-stage
 * Miller OTA. The template's sizes are placeholders; lunt schematic writes the sized copy (build/<block>/xschem/).
 }
@@ -78,80 +78,80 @@ C {devices/ipin.sym} -200 -150 0 0 {name=p6 lab=iref}
 C {devices/iopin.sym} -220 -120 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -220 -90 0 0 {name=p8 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 -150 0 0 {name=M1
-l=1u
-w=24u
-ng=8
+l=2u
+w=320u
+ng=64
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 -150 0 1 {name=M2
-l=1u
-w=24u
-ng=8
+l=2u
+w=320u
+ng=64
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 -300 0 1 {name=M3
 l=1u
-w=12u
-ng=3
+w=50u
+ng=10
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 -300 0 0 {name=M4
 l=1u
-w=12u
-ng=3
+w=50u
+ng=10
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 -30 0 0 {name=M5
 l=1u
-w=16u
-ng=8
+w=120u
+ng=24
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -300 0 1 {name=M6
-l=0.3u
-w=48u
-ng=12
+l=0.2u
+w=90u
+ng=18
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 920 -300 0 0 {name=M7
-l=0.3u
-w=48u
-ng=12
+l=0.2u
+w=90u
+ng=18
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 60 0 0 {name=M8
 l=1u
-w=40u
-ng=20
+w=110u
+ng=22
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 60 0 1 {name=M9
 l=1u
-w=40u
-ng=20
+w=110u
+ng=22
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 60 0 0 {name=M10
 l=1u
-w=2u
+w=5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -159,7 +159,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 320 -160 0 0 {name=R1
 w=1u
-l=4.5u
+l=2u
 model=rppd
 body=vss
 spiceprefix=X
@@ -168,7 +168,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} 840 -160 0 0 {name=R2
 w=1u
-l=4.5u
+l=2u
 model=rppd
 body=vss
 spiceprefix=X
@@ -177,15 +177,15 @@ m=1
 }
 C {sg13g2_pr/cap_cmim.sym} 320 -70 2 0 {name=C1
 model=cap_cmim
-w=28.5u
-l=28.5u
+w=42.5u
+l=42.5u
 m=1
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 840 -70 2 0 {name=C2
 model=cap_cmim
-w=28.5u
-l=28.5u
+w=42.5u
+l=42.5u
 m=1
 spiceprefix=X
 }

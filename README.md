@@ -17,10 +17,13 @@ The plan is in the project's architecture document (shared with the project, not
     make          # builds every netlist and layout from source into build/
     make test     # runs the tests; the last line is "N passed, N failed"
 
-`make` first holds blocks/lunt_vga/datasheet.yaml equal to the locked limits (`bin/lunt datasheet ... --limits`),
-then runs `bin/lunt tables`, `bin/lunt schematic` (sized schematics from blocks/lunt_vga/hand-sizes.json), xschem
-(netlists), KLayout with the kit's SG13_dev PCells (layouts) and `signoff extract` (extracted netlists for the
-project's own benches). `make test` runs tests/all.tcl, which runs each tests/*.test file in tclsh.
+`make` first holds blocks/lunt_vga/datasheet.yaml equal to the locked limits (`bin/lunt datasheet ... --limits`).
+It then runs `bin/lunt tables` (gm/ID, triode, rppd and MIM tables from ngspice), `bin/lunt size` (the sizes of
+lunt_vga's cells from the datasheet and the tables, with no simulation, into build/lunt_vga/sizes.json and
+sizing-log.md), `bin/lunt schematic` (sized schematics), xschem (netlists), KLayout with the kit's SG13_dev PCells
+(layouts) and `signoff extract` (extracted netlists for the project's own benches). `make copies` refreshes the
+committed copies of the written views and of the sizes. `make test` runs tests/all.tcl, which runs each
+tests/*.test file in tclsh.
 Lunt and its tests run ngspice through lunt/run.tcl, which bounds every run.
 
 ## Sign-off
@@ -36,8 +39,9 @@ signoff/pending, the one list of open items; CI prints it on every run.
 ## Layout of the repository
 
 - bin/lunt: the command; lunt/: its Tcl package; lunt/topology/fd_miller/: template schematics.
-- blocks/lunt_vga/: the datasheet, hand-sizes.json, the hand calculation, the layout scripts (layout/), written
-  schematics.
+- blocks/lunt_vga/: the datasheet, sizes.json and sizing-log.md (copies of lunt size's output), sizing-check.md (the
+  extracted cells against the log's predictions), the hand calculation and its sizes, the layout scripts (layout/),
+  written schematics.
 - benches/: ngspice decks. rules/: own layout rule checks. benchmarks/: timing scripts, run on request.
 - doc/design_review.rst: each review finding, its severity, its fix and the test or run that covers it.
 - signoff/: vga.toml, vga.limits.toml (locked), pending.
