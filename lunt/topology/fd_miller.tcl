@@ -1180,17 +1180,7 @@ proc lunt::topology::fd_miller::step_precorrect {d corners} {
         dict set losses $k $loss
         dict set gains $k [expr {[gain $k] / $loss}]
     }
-    lassign $ladder_counts from to
-    set found [ladder_count $gains $from $to]
-    set unmet 0
-    if {$found eq ""} {
-        set unmet 1
-        set found [ladder_best $gains $from $to]
-    }
-    lassign $found count n errors worst
-    dict set d ladder count $count
-    dict set d ladder n $n
-    dict set d ladder quantisation $errors
+    lassign [step_ladder $d $corners $gains] d unmet
     dict set d ladder loss $losses
     return [list $d $unmet]
 }
