@@ -48,6 +48,8 @@ let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 meas ac cm_t0_db find tdb at=10k
+let tre = real(t)
+meas ac cm_t0_re find tre at=10k
 meas ac cm_ugf when tdb=0 fall=1
 meas ac cm_ph find tph when tdb=0 fall=1
 let cm_ugf_mhz = cm_ugf/1e6

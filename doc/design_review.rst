@@ -3,8 +3,8 @@ Design review table
 
 Each finding of a review of Lunt appears here once, with the case that showed it, its severity, the fix or the
 reason for none, and the test or run that covers it. Findings O, L and B come from the design review of the Lunt
-plan, S from the second review of the plan, C from the review of the first cells, and D from the runs of the
-hand-sized cells that the equation sizer answers. A finding marked open names
+plan, S from the second review of the plan, C from the review of the first cells, D from the runs of the
+hand-sized cells that the equation sizer answers, and R from the review of the proposed lunt_cmfb. A finding marked open names
 the row of signoff/pending that holds it.
 
 Severity is high where the fault lets a wrong design or a wrong figure pass, medium where it stops work or hides
@@ -317,3 +317,63 @@ Runs of the hand-sized cells
      - medium
      - The tables are built from 8 fingers of 5 um, and every sized device is drawn in fingers of 5 um.
      - tests/lookup.test, the finger-count cases (8 fingers within 0.64 %; 4 and 20 fingers a listed miss on Cgd/W).
+
+Review of the proposed lunt_cmfb
+--------------------------------
+
+One reviewer read only the requirement of the linear common-mode sense and its proposal (a resistive average of the
+outputs into one NMOS pair with PMOS diodes at cmc) and probed it with ngspice on the kit's devices, around a
+stand-in OTA of kit transistors. The figures below are the reviewer's, from that stand-in. The redesign is open
+(lunt:part:sizer); each finding is to be met by it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - Without a capacitor across each averaging resistor, the sense node (M3's gate and the rppd's own body, about
+       40 to 50 fF) puts a pole near 30 MHz at the crossover: 8.8 to 16.0 deg of common-mode margin at code 0 with
+       200 kohm, 35 to 41 deg with 60 kohm; 51 to 55 deg with 0.3 pF.
+     - high
+     - To build: the capacitor is mandatory, at least three to five times the sense node's capacitance, and the
+       loop equation carries its doublet and divider.
+     - Open.
+   * - R2
+     - The tail sits at vcm - VGS of the pair at the mirror's fixed density: a 10 um pair leaves it 26 to 41 mV at the
+       slow corners; a 40 um pair leaves the pair 28 to 40 mV at ss_hot and the margin 44.7 deg at ff_cold.
+     - medium
+     - To build: headroom and margin solved together by the sizer at ss_hot, ss_cold and ff_cold, with a tail of
+       lower density if needed.
+     - Open. The present lunt_cmfb's tails keep 35.5 mV at ss_hot (sizing log, equation 10).
+   * - R3
+     - lunt_ota with cmc held has a common-mode loop of its own, through R_f and R_a, its inputs and its tail, with a
+       gain above 1, so the loop opened at cmc is unstable and the margin read at the crossing is no stability
+       margin. On the stand-in the return ratio at DC was -27.5 at code 0 and -316 at code 8.
+     - high
+     - To build: the loop equation and the benches take the internal loop and check the crossing by Nyquist; the
+       common-mode gain must stay well above the internal loop's at code 0. The present cells show the same sign.
+     - tests/cm_loop.test, cm_loop-return-ratio-positive, a listed miss: the return ratio at 10 kHz is -249 to -360
+       over the seven corners on the extracted cells.
+   * - R4
+     - Each output sees the averaging capacitor to the virtual midpoint (0.3 pF adds 15 % to the load, 1.2 to
+       2.1 deg of differential margin) and the averaging resistor (60 kohm adds 56 % to the resistive load).
+     - low
+     - To build: both in the second pole and the gain-error equations; about 200 kohm with 0.2 to 0.3 pF.
+     - Open.
+   * - R5
+     - Only M3's half of the pair's current reaches cmc: the slope d cmc / d vocm is 0.78 to 0.92, so a ratio error
+       between M7 and the loads or between the tails moves the output common mode by about 2 e / (gm/ID); 10 %
+       costs 13 mV.
+     - low
+     - To build: M7 and the loads, the tails, drawn with equal fingers, lengths and drain voltages.
+     - Open.
+
+Checked and found sound by the same review: start-up from both outputs low at the seven corners (0.03 to 0.32 us),
+the sense's direction in every state, the average exact to 0.5 uV at 0.8 V differential, the slope the same at 0,
+0.4 and 0.8 V differential, the mean output common mode 0.6004 to 0.6015 V under the 0.8 Vppd tone, the effect of
+the averaging resistors on the noise (under 1 %), and the current.

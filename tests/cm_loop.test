@@ -232,6 +232,19 @@ foreach corner $corners {
     puts "cm_loop $corner cm_os_pct = $os, predicted from the phase margin $predicted (information only)"
 }
 
+# The phase margin read where |T| falls through 1 is a stability margin only when the open loop has no pole in the
+# right half-plane, which a negative return ratio at low frequencies shows (review of the lunt_cmfb proposal, R3).
+test cm_loop-return-ratio-positive {at every corner the return ratio at cmc is positive at 10 kHz, so that the phase margin read from it is a stability margin} -body {
+    set negative {}
+    foreach corner $corners {
+        set re [lunt::number [value $runs $corner cm_t0_re] err]
+        if {$err ne ""} { lappend negative "$corner ($err)"; continue }
+        puts "cm_loop $corner return ratio at 10 kHz, real part = $re"
+        if {$re <= 0} { lappend negative "$corner [format %.1f $re]" }
+    }
+    set negative
+} -result {}
+
 # ---------------------------------------------------------------- copies that the agreement must refuse
 
 test cm_loop-stop-after-refused {a run of benches/cm_loop.sp that reaches its 'stop after' count is refused} -body {

@@ -2,8 +2,8 @@
 #
 # The equations are those of the Lunt architecture, section 5, numbered as there. Each device is fixed from its own
 # grid, in the order below, by the first grid point that meets its equations at every corner; only the ladder unit
-# and the GBW margin are searched jointly (review finding B4). Among the joint candidates that meet every target,
-# the one with the least supply current is taken.
+# and the GBW margin are searched jointly (review finding B4). Of the joint candidates, the one that misses the
+# limits least is taken, then the one that misses the targets least, then the one with the least supply current.
 namespace eval lunt::topology::fd_miller {
     namespace import ::lunt::sizer::*
 
@@ -20,7 +20,7 @@ namespace eval lunt::topology::fd_miller {
         switch_noise_share 0.10
     }
 
-    # The ports and the test frequency
+    # Test frequency, noise band and output swing
     variable frequency 100e3
     variable band {1e3 2e6}
     variable swing_vppd 0.8
@@ -1207,7 +1207,6 @@ proc lunt::topology::fd_miller::candidate {corners limits unit margin} {
     set gbw_target [expr {[target bandwidth_mhz] * 1e6 * (1.0 + [gain 8]) * $margin}]
     foreach step $steps {
         lassign $step name what
-        set t0 [clock microseconds]
         switch -- $name {
             ladder { set next [step_ladder $d $corners $gains] }
             switch { set next [step_switch $d $corners] }
@@ -1219,7 +1218,6 @@ proc lunt::topology::fd_miller::candidate {corners limits unit margin} {
             precorrect { set next [step_precorrect $d $corners] }
         }
         if {$next eq ""} { return [list $d $what] }
-        if {[info exists ::step_times]} { dict incr ::step_times $name [expr {[clock microseconds] - $t0}] }
         lassign $next d unmet
         if {$unmet} { dict lappend d unmet $what }
     }
@@ -1260,9 +1258,7 @@ proc lunt::topology::fd_miller::design {sheet corners} {
                 lassign [candidate $corners $limits [list $uw $ul] $margin] d stuck
                 set row [dict create unit [list $uw $ul] margin $margin stuck $stuck]
                 if {$stuck eq ""} {
-                    set t0 [clock microseconds]
                     set ev [evaluate $d $corners]
-                    if {[info exists ::step_times]} { dict incr ::step_times evaluate [expr {[clock microseconds] - $t0}] }
                     set rows [verdicts $ev $limits]
                     set supply [lindex [lsearch -inline -index 0 $rows supply_current] 3]
                     set score [list [shortfall $rows limit] [shortfall $rows target] $supply]
