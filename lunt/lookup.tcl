@@ -278,39 +278,20 @@ proc lunt::lookup::load_saturation {file kind} {
         if {![dict exists $header vsb]} { fail "$file: the header names no vsb (a line '# vsb: ...' before the column line)" }
         if {$vsb <= 0} { fail "$file: the header gives vsb $vsb V; a satb table is at a VSB above 0" }
     }
-    # One pass: the sweeps, VGS within each, and the columns that must be positive unless read_table checked them
-    set groups {}
-    set rawl ""
-    set raws ""
-    set sweepid ""
-    set gms {}
-    set r 0
-    foreach row $rows {
-        lassign $row l vds vgs g
-        if {$l ne $rawl || $vds ne $raws} {
-            if {$sweepid ne ""} { dict set groups $sweepid [list $start [expr {$r - 1}]] }
-            set rawl $l
-            set raws $vds
-            set sweepid "[format %g $l] [format %g $vds]"
-            if {[dict exists $groups $sweepid]} {
-                fail "$file line [expr {$first + $r}]: the sweep l = [format %g $l] um, VDS = [format %g $vds] V comes back after another sweep"
-            }
-            set start $r
-        } elseif {$vgs <= $last} {
-            fail "$file line [expr {$first + $r}]: VGS column out of order in the sweep l = [format %g $l] um, VDS = [format %g $vds] V: $vgs V after $last V"
-        }
-        if {!$checked} {
+    lassign [group $file $rows $first VDS] lengths vdss groups
+
+    # the columns that must be positive, unless read_table's bulk check has seen them
+    if {!$checked} {
+        set r 0
+        foreach row $rows {
             lassign $row - - - g gds ft id cgg cgd - sid sfl
             foreach name $names value [list $g $id $gds $ft $cgg $cgd $sid $sfl] {
                 if {!($value > 0)} { fail "$file line [expr {$first + $r}]: column $name is $value; it must be positive" }
             }
+            incr r
         }
-        set last $vgs
-        lappend gms $g
-        incr r
     }
-    dict set groups $sweepid [list $start [expr {$r - 1}]]
-    lassign [grid_of $file $groups VDS] lengths vdss
+    set gms [lmap row $rows { lindex $row 3 }]
 
     set all {}
     foreach l $lengths {

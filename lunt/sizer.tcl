@@ -228,14 +228,6 @@ proc lunt::sizer::num {x {digits 4}} {
     return [format %.[expr {$digits - 1}]e $x]
 }
 
-# A table of one figure at each corner: a header, one row of values and the binding corner named.
-proc lunt::sizer::corner_row {name unit values {binding ""} {scale 1.0}} {
-    set cells [lmap {corner value} $values { num [expr {$value * $scale}] }]
-    set row "| $name ($unit) | [join $cells { | }] |"
-    if {$binding ne ""} { append row " $binding |" } else { append row " |" }
-    return $row
-}
-
 # The header of a corner table over CORNERS.
 proc lunt::sizer::corner_header {names} {
     return [list "| figure | [join $names { | }] | binding |" "|---|[string repeat ---| [llength $names]]---|"]
