@@ -323,8 +323,9 @@ Review of the proposed lunt_cmfb
 
 One reviewer read only the requirement of the linear common-mode sense and its proposal (a resistive average of the
 outputs into one NMOS pair with PMOS diodes at cmc) and probed it with ngspice on the kit's devices, around a
-stand-in OTA of kit transistors. The figures below are the reviewer's, from that stand-in. The redesign is open
-(lunt:part:sizer); each finding is to be met by it.
+stand-in OTA of kit transistors. The failing cases below are the reviewer's, from that stand-in. lunt_cmfb is now
+built from the proposal and sized by lunt size (sizing log, equation 8). Findings R6 and R7 came from the runs of the
+built cells against the sizer's predictions.
 
 .. list-table::
    :header-rows: 1
@@ -340,40 +341,122 @@ stand-in OTA of kit transistors. The figures below are the reviewer's, from that
        40 to 50 fF) puts a pole near 30 MHz at the crossover: 8.8 to 16.0 deg of common-mode margin at code 0 with
        200 kohm, 35 to 41 deg with 60 kohm; 51 to 55 deg with 0.3 pF.
      - high
-     - To build: the capacitor is mandatory, at least three to five times the sense node's capacitance, and the
-       loop equation carries its doublet and divider.
-     - Open.
+     - C1 and C2 are drawn across R1 and R2, and the loop equation carries the doublet and the divider
+       2 C_s / (2 C_s + C_avg). The review asked for C_s of three to five times C_avg. The sizer instead takes the
+       largest C_s whose divider keeps the crossover within 0.4 of the pole at cmc, with the doublet a decade or
+       more under the crossover. A smaller divider lowers the crossover and loads the outputs less. The sized cell
+       has 183 fF against a C_avg of 208 fF at tt.
+     - Sizing log, equation 8. tests/size.test, the size-cmfb cases (divider and pole against a hand calculation).
+       tests/cm_loop.test: 56.7 to 67.0 deg on the extracted cells at code 8.
    * - R2
      - The tail sits at vcm - VGS of the pair at the mirror's fixed density: a 10 um pair leaves it 26 to 41 mV at the
        slow corners; a 40 um pair leaves the pair 28 to 40 mV at ss_hot and the margin 44.7 deg at ff_cold.
      - medium
-     - To build: headroom and margin solved together by the sizer at ss_hot, ss_cold and ff_cold, with a tail of
-       lower density if needed.
-     - Open. The present lunt_cmfb's tails keep 35.5 mV at ss_hot (sizing log, equation 10).
+     - The sizer searches the tail's units with the pair's length and gm/ID against every device's headroom and the
+       loop's margin at every corner (equations 8, 9 and 10 together). The least headroom in lunt_cmfb is 55.4 mV,
+       the pair at ss_hot.
+     - Sizing log, equations 8 and 10.
    * - R3
      - lunt_ota with cmc held has a common-mode loop of its own, through R_f and R_a, its inputs and its tail, with a
        gain above 1, so the loop opened at cmc is unstable and the margin read at the crossing is no stability
        margin. On the stand-in the return ratio at DC was -27.5 at code 0 and -316 at code 8.
      - high
-     - To build: the loop equation and the benches take the internal loop and check the crossing by Nyquist; the
-       common-mode gain must stay well above the internal loop's at code 0. The present cells show the same sign.
-     - tests/cm_loop.test, cm_loop-return-ratio-positive, a listed miss: the return ratio at 10 kHz is -249 to -360
-       over the seven corners on the extracted cells.
+     - The loop equation is 1 + Z B = 0, with B = H A_cmfb gm3 - beta_cm gds5 / 2, so that lunt_ota's own loop is a
+       term of the one loop. Z B has no pole in the right half-plane, and its margin is the loop's while B(0) > 0.
+       The sized cells keep B(0) 14.6 times that term at code 0, ss_hot. The benches still read the loop at cmc.
+     - tests/size.test, size-cmfb-loop-internal and size-cmfb-return-ratio-sign. tests/cm_loop.test,
+       cm_loop-return-ratio-positive, a listed miss: -236 to -338 at 10 kHz over the seven corners. The closed
+       loop settles in tests/startup.test at the seven corners.
    * - R4
      - Each output sees the averaging capacitor to the virtual midpoint (0.3 pF adds 15 % to the load, 1.2 to
        2.1 deg of differential margin) and the averaging resistor (60 kohm adds 56 % to the resistive load).
      - low
-     - To build: both in the second pole and the gain-error equations; about 200 kohm with 0.2 to 0.3 pF.
-     - Open.
+     - R_s and C_s load each output in the second pole, the gain and the gain-error equations. R_s is R_f(8) / 0.15,
+       126 kohm at tt.
+     - Sizing log, equations 5, 8 and 12.
    * - R5
      - Only M3's half of the pair's current reaches cmc: the slope d cmc / d vocm is 0.78 to 0.92, so a ratio error
        between M7 and the loads or between the tails moves the output common mode by about 2 e / (gm/ID); 10 %
        costs 13 mV.
      - low
-     - To build: M7 and the loads, the tails, drawn with equal fingers, lengths and drain voltages.
-     - Open.
+     - The diodes M4 and M5 are drawn in fingers of lunt_ota's M3, with its length, and their finger count is trimmed
+       for the least static error at tt. The predicted error is 5.2 mV at most.
+     - tests/cm_loop.test, cm_loop-predicted-vocm: the extracted cells give 0.5962 to 0.5974 V, within 5 mV of the
+       prediction at every corner.
+   * - R6
+     - The sizer's common-mode margin is 8.7 to 10.4 deg above the extracted cells' at every corner, and its
+       crossover 17 to 20 % below.
+     - medium
+     - None yet. The differential margin of the same cells agrees within 1.7 deg (blocks/lunt_vga/sizing-check.md),
+       and a run that breaks the common-mode loop into its parts at tt matched the divider and the sense's gain
+       within 7 % and found less lag at cmc than the equation has. The missing lag therefore lies on the path from
+       cmc through lunt_ota's loads to the outputs. The equation takes the loads' gm as instantaneous; that is the
+       first suspect, and it has not been tested. The limit of 45 deg is met by 11.7 deg at ff_hot.
+     - tests/cm_loop.test, cm_loop-predicted-pm, a listed miss.
+   * - R7
+     - The sizer puts lunt_ota's own common-mode loop at code 8 at 0.50 to 0.80 at DC, which makes the return ratio
+       at cmc positive. The extracted cells read it negative at code 8, so that loop's gain is above 1 there.
+     - low
+     - None yet. The term beta_cm gds5 / 2 leaves out the pair's own output conductance and the body effect of the
+       pair, which the tail's drain follows. The margin is not affected, since that term is under 1/100 of B near
+       the crossover.
+     - tests/cm_loop.test prints the predicted return ratio beside the measured one.
 
 Checked and found sound by the same review: start-up from both outputs low at the seven corners (0.03 to 0.32 us),
 the sense's direction in every state, the average exact to 0.5 uV at 0.8 V differential, the slope the same at 0,
 0.4 and 0.8 V differential, the mean output common mode 0.6004 to 0.6015 V under the 0.8 Vppd tone, the effect of
 the averaging resistors on the noise (under 1 %), and the current.
+
+Review of the extracted layouts
+-------------------------------
+
+An extraction of an earlier lunt_ota found its differential nets drawn unlike each other. The items below give that
+extraction's figures and the cells' figures now, from the committed sizes (signoff run of both cells, drc, lvs and
+pex passing, and rules/guard_ring.py passing).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - E1
+     - outp coupled 11.67 fF to tail and outn 0.35 fF; x1 9.25 fF to tail and x2 1.03 fF; outp 8.30 fF to x2 and outn
+       0.27 fF to x1; the Miller-branch Metal4 runs of x1 and x2 were 37.4 um and 4.7 um.
+     - high
+     - Both cells are drawn mirrored about their axis, with a vss column between the pair columns and the bias
+       columns. In lunt_ota the worst difference is now 0.21 fF for outp and outn, 0.31 fF for x1 and x2, 0.08 fF for
+       inp and inn and 0.05 fF for z1 and z2. In lunt_cmfb outp and outn differ by 0.09 fF at most. Measured in
+       the GDS of the previous sizes, x1 and x2 had no Metal4 and the outp and outn runs were 16.67 um each.
+     - tests/layout.test, the coupling cases on six sizes files, and four planted moves (outp on two sizes files, x1
+       with outp, inp with vss) that must fail.
+   * - E2
+     - The first-stage loads M3 and M4, three units a side in one row, had centroids 4.53 um apart.
+     - medium
+     - M1/M2, M3/M4 and M6/M7 of lunt_ota, and M2/M3 and M4/M5 of lunt_cmfb are common-centroid: 0.000 um apart.
+       M8/M9 are 0.038 um apart.
+     - tests/layout.test, the centroid cases.
+   * - E3
+     - The nulling resistors R1 and R2 were 33.5 um apart with no dummy.
+     - medium
+     - R1 and R2 of lunt_ota, and the averaging resistors of lunt_cmfb, are drawn side by side at the axis with a
+       dummy tied to vss outside each.
+     - tests/layout.test, device area and footprint cases.
+   * - E4
+     - lunt_ota used 34 % of its 6681 um2; lunt_cmfb 16 % of 1885 um2.
+     - low
+     - lunt_ota is 9709 um2 at 55.5 % (device area over its box); the capacitor plates lie over the guard ring and
+       the NMOS rows' tap strips. lunt_cmfb is 2717 um2 at 23.2 %, set by its averaging resistors and capacitors,
+       whose bodies carry little device area. Capacitors drawn over the MOS rows would bring lunt_ota to an
+       estimated 7000 to 7500 um2; that was not drawn, as it changes the Miller nodes' parasitics.
+     - The layout scripts print the figures; signoff reports lunt_ota.area_um2 and lunt_cmfb.area_um2.
+   * - E5
+     - The coupling check compares a net with the mirror image of each third net by name. Magic names each rppd body
+       by its position, so a pair's own resistor bodies are compared with themselves, not with their mirror images.
+     - low
+     - None yet. The geometry is mirrored, so this errs towards failing: the upper test sizes file reads 0.43 fF in
+       lunt_cmfb and 0.46 fF in lunt_ota against the 0.5 fF floor.
+     - Reported here; no case yet.

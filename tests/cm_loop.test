@@ -245,6 +245,50 @@ test cm_loop-return-ratio-positive {at every corner the return ratio at cmc is p
     set negative
 } -result {}
 
+# ---------------------------------------------------------------- the sizer's loop against the bench
+
+# Equation 8 applied to the built sizes with the bench's resistors (code 8, 4 kohm and 63.4 kohm, no switch): the
+# margin within 5 deg and the output common mode within 5 mV of the bench's at each corner.
+source [file join $root lunt sizer.tcl]
+set sizer_predicted {}
+if {[catch {
+    set sheet [lunt::datasheet::read_datasheet [file join $root blocks lunt_vga datasheet.yaml]]
+    set sizer_corners [lunt::sizer::read_corners $sheet [lunt::datasheet::limits_rows $limitsfile]]
+    lunt::lookup::clear
+    lunt::lookup::load_dir [file join $root build tables] [list lunt::sizer::needed $sizer_corners]
+    namespace eval :: [list source [file join $root lunt topology fd_miller.tcl]]
+    set d [lunt::topology::fd_miller::from_written [json::json2dict [slurp [file join $root build lunt_vga sizes.json]]] 4000.0 63400.0 0.0]
+    foreach c $sizer_corners {
+        set p [lunt::topology::fd_miller::op $d $c]
+        set o [lunt::topology::fd_miller::ota $d $c $p]
+        dict set sizer_predicted [dict get $c name] [lunt::topology::fd_miller::cmfb $d $c $p $o [lunt::topology::fd_miller::network $d $c $o 8]]
+    }
+} message]} { set sizer_predicted "no prediction: $message" }
+
+# The corners at which FIGURE of the bench lies outside the prediction's KEY (scaled) +- TOLERANCE, and each pair.
+proc predicted_misses {figure key scale tolerance} {
+    global corners runs sizer_predicted
+    if {[catch {dict size $sizer_predicted}] || ![dict exists $sizer_predicted tt]} { return [list $sizer_predicted] }
+    set misses {}
+    foreach corner $corners {
+        set p [expr {[dict get $sizer_predicted $corner $key] * $scale}]
+        set v [value $runs $corner $figure]
+        puts "cm_loop $corner $figure = $v, predicted [format %.4g $p]"
+        if {[lunt::check::window $v [expr {$p - $tolerance}] [expr {$p + $tolerance}]] ne "pass"} {
+            lappend misses "$corner $v against [format %.4g $p]"
+        }
+    }
+    return $misses
+}
+
+test cm_loop-predicted-pm {the sizer's common-mode margin is within 5 deg of benches/cm_loop.sp's at every corner} -body {
+    predicted_misses cm_pm_deg pm 1.0 5.0
+} -result {}
+
+test cm_loop-predicted-vocm {the sizer's output common mode is within 5 mV of benches/cm_loop.sp's at every corner} -body {
+    predicted_misses vocm_v vocm_tone 1.0 0.005
+} -result {}
+
 # ---------------------------------------------------------------- copies that the agreement must refuse
 
 test cm_loop-stop-after-refused {a run of benches/cm_loop.sp that reaches its 'stop after' count is refused} -body {

@@ -18,6 +18,7 @@ set small [file join $root tests cases sizes-small.json]
 set large [file join $root tests cases sizes-large.json]
 set sizer [file join $root tests cases sizes-sizer.json]
 set upper [file join $root tests cases sizes-upper.json]
+set committed [file join $root blocks lunt_vga sizes.json]
 set hand [file join $root blocks lunt_vga hand-sizes.json]
 set layoutdir [file join $root blocks lunt_vga layout]
 set pairs {{outp outn} {x1 x2} {inp inn} {z1 z2}}
@@ -309,14 +310,39 @@ set refusals {
     model-other         {lunt_ota M3 model {"sg13_lv_nmos"}}                         {M3: model sg13_lv_nmos is not sg13_lv_pmos}
     device-other        {lunt_ota rename R2 R3}                                      {lunt_ota: devices}
     field-missing       {lunt_ota M5 ng -}                                           {M5: field ng is missing or not a number}
-    cmfb-m1-ng-low      {lunt_cmfb M1 ng 1 lunt_cmfb M1 w 5.0}                       {M1: ng = 1 is outside 2 .. 16}
-    cmfb-m1-ng-high     {lunt_cmfb M1 ng 17 lunt_cmfb M1 w 85.0}                     {M1: ng = 17 is outside 2 .. 16}
-    cmfb-m1-l-other     {lunt_cmfb M1 l 1.01}                                        {M1: l = 1.01 um is outside 1 .. 1 um}
-    cmfb-m2-other       {lunt_cmfb M2 ng 3 lunt_cmfb M2 w 15.0}                      {M2: w = 15.0 differs from M1's 10.0}
-    cmfb-sense-l        {lunt_cmfb M5 l 1.01}                                        {M5: w 24 um, l 1.01 um, ng 8 are not this round's 24 um, 1 um, 8}
-    cmfb-sense-ng       {lunt_cmfb M6 ng 6}                                          {M6: w 24 um, l 1 um, ng 6 are not this round's 24 um, 1 um, 8}
-    cmfb-m7-other       {lunt_cmfb M7 l 1.1}                                         {M7: l = 1.1 differs from lunt_ota M3's 1.0}
-    cmfb-m8-other       {lunt_cmfb M8 ng 4 lunt_cmfb M8 w 20.0}                      {M8: w = 20.0 differs from lunt_ota M3's 10.0}
+    cmfb-m1-ng-low      {lunt_cmfb M1 ng 1 lunt_cmfb M1 w 5.0}                                            {M1: ng = 1 is outside 2 .. 32}
+    cmfb-m1-ng-high     {lunt_cmfb M1 ng 33 lunt_cmfb M1 w 165.0}                                         {M1: ng = 33 is outside 2 .. 32}
+    cmfb-m1-l-other     {lunt_cmfb M1 l 1.01}                                                             {M1: l = 1.01 um is outside 1 .. 1 um}
+    cmfb-m1-finger      {lunt_cmfb M1 w 21.0}                                                             {M1: w = 21 um over ng = 4 is 5.25 um a finger, not 5 um}
+    cmfb-m2-ng-odd      {lunt_cmfb M2 ng 3 lunt_cmfb M2 w 15.0 lunt_cmfb M3 ng 3 lunt_cmfb M3 w 15.0}     {M2: ng = 3 is not even}
+    cmfb-m2-ng-high     {lunt_cmfb M2 ng 34 lunt_cmfb M2 w 170.0 lunt_cmfb M3 ng 34 lunt_cmfb M3 w 170.0} {M2: ng = 34 is outside 2 .. 32}
+    cmfb-m2-l-short     {lunt_cmfb M2 l 0.49 lunt_cmfb M3 l 0.49}                                         {M2: l = 0.49 um is outside 0.5 .. 4 um}
+    cmfb-m2-l-long      {lunt_cmfb M2 l 4.01 lunt_cmfb M3 l 4.01}                                         {M2: l = 4.01 um is outside 0.5 .. 4 um}
+    cmfb-m3-other       {lunt_cmfb M3 ng 4 lunt_cmfb M3 w 20.0}                                           {M3: w = 20.0 differs from M2's 10.0}
+    cmfb-m3-other-l     {lunt_cmfb M3 l 0.6}                                                              {M3: l = 0.6 differs from M2's 0.5}
+    cmfb-m4-l-other     {lunt_cmfb M4 l 1.1 lunt_cmfb M5 l 1.1}                                           {M4: l = 1.1 um is outside 1 .. 1 um}
+    cmfb-m4-ng-one      {lunt_cmfb M4 ng 1 lunt_cmfb M4 w 5.0 lunt_cmfb M5 ng 1 lunt_cmfb M5 w 5.0}       {M4: ng = 1 leaves M4 and M5 one finger each}
+    cmfb-m4-ng-high     {lunt_cmfb M4 ng 25 lunt_cmfb M4 w 125.0 lunt_cmfb M5 ng 25 lunt_cmfb M5 w 125.0} {M4: ng = 25 is outside 2 .. 24}
+    cmfb-m4-finger      {lunt_cmfb M4 w 12.0 lunt_cmfb M5 w 12.0}                                         {M4: w = 12 um over ng = 2 is 6 um a finger, not 5 um}
+    cmfb-m5-other       {lunt_cmfb M5 ng 3 lunt_cmfb M5 w 15.0}                                           {M5: w = 15.0 differs from M4's 10.0}
+    cmfb-r-w-narrow     {lunt_cmfb R1 w 0.49 lunt_cmfb R2 w 0.49}                                         {R1: w = 0.49 um is outside 0.5 .. 4 um}
+    cmfb-r-w-wide       {lunt_cmfb R1 w 4.01 lunt_cmfb R2 w 4.01}                                         {R1: w = 4.01 um is outside 0.5 .. 4 um}
+    cmfb-r-l-short      {lunt_cmfb R1 l 0.49 lunt_cmfb R2 l 0.49}                                         {R1: l = 0.49 um is outside 0.5 .. 40 um}
+    cmfb-r-l-long       {lunt_cmfb R1 l 40.01 lunt_cmfb R2 l 40.01}                                       {R1: l = 40.01 um is outside 0.5 .. 40 um}
+    cmfb-r-off-grid     {lunt_cmfb R1 l 0.505 lunt_cmfb R2 l 0.505}                                       {R1: w or l is off the 10 nm grid}
+    cmfb-r-b-negative   {lunt_cmfb R1 b -1 lunt_cmfb R2 b -1}                                             {R1: b = -1 is outside 0 .. 40}
+    cmfb-r-b-high       {lunt_cmfb R1 b 41 lunt_cmfb R2 b 41}                                             {R1: b = 41 is outside 0 .. 40}
+    cmfb-r-b-fraction   {lunt_cmfb R1 b 1.5 lunt_cmfb R2 b 1.5}                                           {R1: b = 1.5 is not a whole number}
+    cmfb-r2-other       {lunt_cmfb R2 b 1}                                                                {R2: b = 1 differs from R1's 0}
+    cmfb-c-small        {lunt_cmfb C1 w 4.99 lunt_cmfb C1 l 4.99}                                         {C1: 4.99 um is outside 5 .. 30 um}
+    cmfb-c-large        {lunt_cmfb C1 w 30.01 lunt_cmfb C1 l 30.01}                                       {C1: 30.01 um is outside 5 .. 30 um}
+    cmfb-c-not-square   {lunt_cmfb C1 l 5.1}                                                              {C1: 5 um x 5.1 um is not square}
+    cmfb-c-off-grid     {lunt_cmfb C1 w 5.005 lunt_cmfb C1 l 5.005}                                       {C1: 5.005 um is off the 10 nm grid}
+    cmfb-c2-other       {lunt_cmfb C2 w 6.0 lunt_cmfb C2 l 6.0}                                           {C2: w = 6.0 differs from C1's 5.0}
+    cmfb-net-other      {lunt_cmfb M2 g {"vcm"}}                                                          {M2: g is on vcm, the topology has avg}
+    cmfb-plates-swapped {lunt_cmfb C1 plus {"outp"} lunt_cmfb C1 minus {"avg"}}                           {C1: plus is on outp, the topology has avg}
+    cmfb-model-other    {lunt_cmfb R1 model {"rhigh"}}                                                    {R1: model rhigh is not rppd}
+    cmfb-device-other   {lunt_cmfb rename M5 M6}                                                          {lunt_cmfb: devices}
 }
 
 # One Python run reads every copy through both scripts' rules (lunt_ota's sizes_of and lunt_cmfb's) and
@@ -497,12 +523,19 @@ proc build {dir sizes {cells {lunt_ota lunt_cmfb}}} {
     return [list $status "$output\n$more"]
 }
 
-# The sum of w l over a cell's devices in a sizes file (um2): the hand figure of the scripts' device area.
+# The sum of w l over a cell's devices in a sizes file (um2): the hand figure of the scripts' device area. An
+# rppd has b + 1 segments of l, and the kit's PCell draws each of its b bends w by 2 w + 0.18 um (0.18 um is the
+# PCell's default poly space).
 proc hand_area {sizes cell} {
     package require json
     set devices [dict get [json::json2dict [slurp $sizes]] cells $cell devices]
     set sum 0.0
-    dict for {name dev} $devices { set sum [expr {$sum + [dict get $dev w] * [dict get $dev l]}] }
+    dict for {name dev} $devices {
+        set w [dict get $dev w]
+        set l [dict get $dev l]
+        set b [expr {[dict get $dev model] eq "rppd" ? [dict get $dev b] : 0}]
+        set sum [expr {$sum + $w * ($l * ($b + 1) + $b * (2 * $w + 0.18))}]
+    }
     return $sum
 }
 
@@ -529,17 +562,18 @@ mos = activ.interacting(region(5, 0) & activ)
 print("%.1f" % ((mos.area() + region(36, 0).area() + region(128, 0).area()) * ly.dbu ** 2))
 }]
 
-foreach {case sizes} [list small $small large $large sizer $sizer upper $upper] {
+foreach {case sizes} [list small $small large $large sizer $sizer upper $upper committed $committed] {
+    set named [string range $sizes [string length $root/] end]
     set dir [project $case]
     set built($case) [build $dir $sizes]
     set netlist($case) [file join $dir build extracted lunt_ota.spice]
     set gds($case) [file join $dir build gds]
 
-    test layout-$case-build "make netlist layout and signoff extract run on sizes-$case.json" -body {
+    test layout-$case-build "make netlist layout and signoff extract run on $named" -body {
         lindex $built($case) 0
     } -result 0
 
-    test layout-$case-coupling "every pair's coupling to each third net of the extracted lunt_ota (sizes-$case.json) agrees" -body {
+    test layout-$case-coupling "every pair's coupling to each third net of the extracted lunt_ota ($named) agrees" -body {
         set rows [coupling::rows [coupling::read $netlist($case)] $pairs]
         foreach w [coupling::worst $rows $pairs] {
             lassign $w a b n m ca cb diff
@@ -548,8 +582,8 @@ foreach {case sizes} [list small $small large $large sizer $sizer upper $upper] 
         llength [lsearch -all -index 8 $rows 0]
     } -result 0
 
-    test layout-$case-coupling-cmfb "lunt_cmfb's pairs couple alike to each third net (sizes-$case.json)" -body {
-        set cmfb_pairs {{outp outn} {t1 t2}}
+    test layout-$case-coupling-cmfb "lunt_cmfb's outp and outn couple alike to each third net ($named)" -body {
+        set cmfb_pairs {{outp outn}}
         set rows [coupling::rows [coupling::read [file join $dir build extracted lunt_cmfb.spice]] $cmfb_pairs]
         foreach w [coupling::worst $rows $cmfb_pairs] {
             lassign $w a b n m ca cb diff
@@ -558,7 +592,7 @@ foreach {case sizes} [list small $small large $large sizer $sizer upper $upper] 
         llength [lsearch -all -index 8 $rows 0]
     } -result 0
 
-    test layout-$case-device-area "each script's device area is the sizes' sum of w l (sizes-$case.json)" -body {
+    test layout-$case-device-area "each script's device area is the sizes' sum of w l ($named)" -body {
         lmap cell {lunt_ota lunt_cmfb} {
             set drawn [printed [lindex $built($case) 1] $cell "device area"]
             set hand [hand_area $sizes $cell]
@@ -566,7 +600,7 @@ foreach {case sizes} [list small $small large $large sizer $sizer upper $upper] 
         }
     } -result {equal equal}
 
-    test layout-$case-footprint "each script's footprint is the GDS's MOS diffusion, MIM and PolyRes (sizes-$case.json)" -body {
+    test layout-$case-footprint "each script's footprint is the GDS's MOS diffusion, MIM and PolyRes ($named)" -body {
         lmap cell {lunt_ota lunt_cmfb} {
             set drawn [printed [lindex $built($case) 1] $cell footprint]
             lassign [run $tmp/fp $python $footprint [file join $gds($case) $cell.gds]] status measured
@@ -574,7 +608,7 @@ foreach {case sizes} [list small $small large $large sizer $sizer upper $upper] 
         }
     } -result {equal equal}
 
-    test layout-$case-centroids "the common-centroid pairs share their centroid to the nm (sizes-$case.json)" -body {
+    test layout-$case-centroids "the common-centroid pairs share their centroid to the nm ($named)" -body {
         set lines [regexp -all -inline {(lunt_\w+): centroids (M\d+) \([^)]*\) (M\d+) \([^)]*\) um, ([0-9.]+) um apart} \
                        [lindex $built($case) 1]]
         set out {}
@@ -583,9 +617,16 @@ foreach {case sizes} [list small $small large $large sizer $sizer upper $upper] 
             if {$apart ne "0.000"} { lappend out "$cell $a/$b $apart um" }
         }
         list [expr {[llength $lines] / 5}] $out
-    } -result {10 {}}
+    } -result {7 {}}
 
-    test layout-$case-guard-ring "rules/guard_ring.py passes both cells (sizes-$case.json)" -body {
+    test layout-$case-centroid-m1 "lunt_cmfb's tail M1 has its centroid on the axis to the nm (sizes-$case.json)" -body {
+        if {![regexp {lunt_cmfb: centroid M1 \((-?[0-9.]+), } [lindex $built($case) 1] -> x]} {
+            error "no centroid of M1 in the build's output"
+        }
+        expr {abs($x) < 0.0005}
+    } -result 1
+
+    test layout-$case-guard-ring "rules/guard_ring.py passes both cells ($named)" -body {
         lmap cell {lunt_ota lunt_cmfb} {
             lassign [run $tmp/gr $python [file join $root rules guard_ring.py] [file join $gds($case) $cell.gds] $cell] status output
             list $status [regexp "^guard_ring: $cell: PASS" [lindex [split $output \n] end]]
@@ -593,33 +634,61 @@ foreach {case sizes} [list small $small large $large sizer $sizer upper $upper] 
     } -result {{0 1} {0 1}}
 }
 
-# ---------------------------------------------------------------- a wire moved
+# ---------------------------------------------------------------- wires moved
 
-set moved {Deliberate test bug for tests/layout.test, applied to a copy of the layout scripts and never to
-the checkout: it moves lunt_ota's left outp column (Metal3) from 2.0 um to 6.2 um left of the axis, beside
-the cmc column, and leaves the right outn column where it is. The coupling test must fail on the copy.
---- a/blocks/lunt_vga/layout/lunt_ota.py
-+++ b/blocks/lunt_vga/layout/lunt_ota.py
-@@ -303,6 +303,7 @@
+# Planted faults: name, sizes, the pair that must fail, the patch. Each moves one or two Metal3 columns on the
+# left half only. The x1 swap builds only where R1's bottom-head Metal2 clears the vss one, as with the 1 um
+# wide rppd of sizes-sizer.json; with the 0.5 um one of sizes-small.json it shorts x1 to vss.
+set context {@@ -310,6 +310,7 @@
      columns = [(net, -(COLUMN_X0 + i * PITCH)) for i, net in enumerate(COLUMNS)]
      half = band_half_width(s) if plan == "top" else band_plan(s, plan, rows, 0.0)["half"]
-     block = draw.Block(d, rows, columns, SWAP, half_width=half)
-+    block.columns = [(n, -6.2 if (n, side) == ("outp", "L") else x, side) for n, x, side in block.columns]
-     y = block.place_rows()
+     block = draw.Block(d, rows, columns, SWAP, half_width=max(resistor_half(s) + 0.6, half - draw.Block.RING - 0.6))
++@LINE@
+     y = block.place_rows(ROW_GAP, ROW_GAP)
      block.draw_columns()
      g = band_plan(s, plan, rows, y)
 }
-set mutant [project moved]
-set patched [run $tmp/patch patch -p1 -d $mutant -i [spit $tmp/moved.patch $moved\n]]
-set built(moved) [expr {[lindex $patched 0] eq "0" ? [build $mutant $small lunt_ota] : $patched}]
+set header "--- a/blocks/lunt_vga/layout/lunt_ota.py\n+++ b/blocks/lunt_vga/layout/lunt_ota.py\n"
+set moved {Deliberate test bug for tests/layout.test, applied to a copy of the layout scripts and never to
+the checkout: it moves lunt_ota's left outp column (Metal3) from 2.0 um to 6.2 um left of the axis, beside
+the cmc column, and leaves the right outn column where it is. The coupling test must fail on the copy.
+}
+append moved $header [string map [list @LINE@ \
+    {    block.columns = [(n, -6.2 if (n, side) == ("outp", "L") else x, side) for n, x, side in block.columns]}] $context]
+set swapped_x1 {Deliberate test bug for tests/layout.test, applied to a copy of the layout scripts and never to
+the checkout: it swaps lunt_ota's left x1 and outp columns (Metal3), x1 to 2.0 um and outp to 1.3 um left of
+the axis, so that x1 runs between outp and inp while x2 keeps its place next to the axis on the right. The
+coupling test must fail on the copy.
+}
+append swapped_x1 $header [string map [list @LINE@ \
+    {    block.columns = [(n, {"x1": -2.0, "outp": -1.3}.get(n, x) if side == "L" else x, side) for n, x, side in block.columns]}] $context]
+set swapped_inp {Deliberate test bug for tests/layout.test, applied to a copy of the layout scripts and never to
+the checkout: it swaps lunt_ota's left inp and vss columns (Metal3), inp to 3.4 um and vss to 2.7 um left of
+the axis, so that inp runs beside the tail column while on the right the vss column still lies between inn
+and tail. The coupling test must fail on the copy.
+}
+append swapped_inp $header [string map [list @LINE@ \
+    {    block.columns = [(n, {"inp": -3.4, "vss": -2.7}.get(n, x) if side == "L" else x, side) for n, x, side in block.columns]}] $context]
+set planted [list \
+    moved-wire $small {outp outn} $moved \
+    moved-wire-committed $committed {outp outn} $moved \
+    swapped-x1 $sizer {x1 x2} $swapped_x1 \
+    swapped-inp $small {inp inn} $swapped_inp]
 
-test layout-moved-wire {the copy with one wire moved builds, extracts and fails the coupling test on outp/outn} -body {
-    if {[lindex $built(moved) 0] ne "0"} { error "the copy was not built: [lindex $built(moved) 1]" }
-    lassign [coupling::verdict [file join $mutant build extracted lunt_ota.spice] $pairs] verdict bad
-    set w [lindex [coupling::worst [coupling::rows [coupling::read [file join $mutant build extracted lunt_ota.spice]] $pairs] $pairs] 0]
-    puts "layout-moved-wire: outp/outn largest mismatch [fF [lindex $w 6]] fF, to [lindex $w 2]/[lindex $w 3]"
-    list $verdict [expr {[lsearch -index 0 $bad outp] >= 0}]
-} -result {fail 1}
+foreach {name sizes pair patch} $planted {
+    set mutant($name) [project $name]
+    set patched [run $tmp/patch-$name patch -p1 -d $mutant($name) -i [spit $tmp/$name.patch $patch]]
+    set built($name) [expr {[lindex $patched 0] eq "0" ? [build $mutant($name) $sizes lunt_ota] : $patched}]
+
+    test layout-$name "the copy with [lindex $pair 0]'s run moved ([string range $sizes [string length $root/] end]) builds, extracts and fails the coupling test on [join $pair /]" -body {
+        if {[lindex $built($name) 0] ne "0"} { error "the copy was not built: [lindex $built($name) 1]" }
+        set path [file join $mutant($name) build extracted lunt_ota.spice]
+        lassign [coupling::verdict $path $pairs] verdict bad
+        set w [lindex [coupling::worst [coupling::rows [coupling::read $path] $pairs] [list $pair]] 0]
+        puts "layout-$name: [join $pair /] largest mismatch [fF [lindex $w 6]] fF, to [lindex $w 2]/[lindex $w 3]"
+        list $verdict [expr {[lsearch -index 0 $bad [lindex $pair 0]] >= 0}]
+    } -result {fail 1}
+}
 
 file delete -force $tmp
 cleanupTests

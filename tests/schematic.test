@@ -7,7 +7,7 @@ package require json::write
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lunt xschem.tcl]
 
-set sizes_file [file join $root blocks lunt_vga hand-sizes.json]
+set sizes_file [file join $root tests cases sizes-schematic.json]
 set template [file join $root lunt topology fd_miller lunt_ota.sch]
 set symbol [file join $root lunt topology fd_miller lunt_ota.sym]
 set cases [file join $root tests cases]
@@ -28,7 +28,7 @@ proc spit {path text} {
     return $path
 }
 
-# A sizes dict as JSON (cells.CELL.devices.NAME.{key: number or string}), for the cases made from hand-sizes.json.
+# A sizes dict as JSON (cells.CELL.devices.NAME.{key: number or string}), for the cases made from sizes-schematic.json.
 proc sizes_json {sizes} {
     set cells {}
     dict for {cell body} [dict get $sizes cells] {
@@ -88,7 +88,7 @@ testConstraint built [expr {!$setup}]
 
 # --- O1: the .subckt line and its port order ---
 
-test schematic-ports-1 {the netlisted .subckt line of lunt_ota holds exactly inp inn outp outn cmc iref vdd vss, the ports of hand-sizes.json} -constraints built -body {
+test schematic-ports-1 {the netlisted .subckt line of lunt_ota holds exactly inp inn outp outn cmc iref vdd vss, the ports of sizes-schematic.json} -constraints built -body {
     list [dict get $hand cells lunt_ota ports] [lunt::xschem::check_ports $netlist lunt_ota $ports]
 } -result [list $ports $ports]
 
@@ -133,7 +133,7 @@ test schematic-ports-6 {the Makefile's netlist recipe, run as make runs it, give
 
 # --- the sizes reach the netlist ---
 
-test schematic-sizes-1 {every device of hand-sizes.json is in the netlist with its model, w, l, ng (MOS), b (rppd) and m} -constraints built -body {
+test schematic-sizes-1 {every device of sizes-schematic.json is in the netlist with its model, w, l, ng (MOS), b (rppd) and m} -constraints built -body {
     set instances [lunt::xschem::subckt_instances $netlist lunt_ota]
     set problems {}
     dict for {name device} [dict get $hand cells lunt_ota devices] {
@@ -155,7 +155,7 @@ test schematic-sizes-1 {every device of hand-sizes.json is in the netlist with i
     set problems
 } -result {}
 
-test schematic-nets-1 {every device of hand-sizes.json is connected in the netlist to the nets the sizes file names} -constraints built -body {
+test schematic-nets-1 {every device of sizes-schematic.json is connected in the netlist to the nets the sizes file names} -constraints built -body {
     set instances [lunt::xschem::subckt_instances $netlist lunt_ota]
     set problems {}
     dict for {name device} [dict get $hand cells lunt_ota devices] {
@@ -195,7 +195,7 @@ test schematic-untouched-2 {the written schematic differs from the template (the
 test schematic-note-1 {the written file starts with xschem's version record, then the note naming template and sizes file} -constraints built -body {
     lrange [split [slurp [file join $built xschem lunt_ota.sch]] \n] 0 1
 } -result [list [lindex [split [slurp $template] \n] 0] \
-    "* written by lunt schematic from lunt/topology/fd_miller/lunt_ota.sch and blocks/lunt_vga/hand-sizes.json; do not edit"]
+    "* written by lunt schematic from lunt/topology/fd_miller/lunt_ota.sch and tests/cases/sizes-schematic.json; do not edit"]
 
 test schematic-note-2 {a template whose version record is one line gets the note inside that record} -body {
     set dir [file join $tmp oneline]
@@ -206,7 +206,7 @@ test schematic-note-2 {a template whose version record is one line gets the note
     lunt::xschem::schematic $sizes_file [file join $dir out] lunt_ota $dir
     lassign [split [slurp [file join $dir out lunt_ota.sch]] \n] first note last
     list [string match "v \{xschem version=*" $first] [string index $first end] $note $last
-} -result [list 1 2 "* written by lunt schematic from [file join $tmp oneline lunt_ota.sch] and blocks/lunt_vga/hand-sizes.json; do not edit" "\}"]
+} -result [list 1 2 "* written by lunt schematic from [file join $tmp oneline lunt_ota.sch] and tests/cases/sizes-schematic.json; do not edit" "\}"]
 
 test schematic-symbol-1 {the written symbol is the template's symbol, byte for byte} -constraints built -body {
     expr {[slurp [file join $built xschem lunt_ota.sym]] eq [slurp $symbol]}
@@ -371,7 +371,7 @@ proc net_problems {sizes cell netlist} {
     return $problems
 }
 
-test schematic-cmfb-ports-1 {the netlisted .subckt line of lunt_cmfb holds exactly outp outn vcm cmc iref vdd vss, the ports of hand-sizes.json} -constraints builtcmfb -body {
+test schematic-cmfb-ports-1 {the netlisted .subckt line of lunt_cmfb holds exactly outp outn vcm cmc iref vdd vss, the ports of sizes-schematic.json} -constraints builtcmfb -body {
     list [dict get $hand cells lunt_cmfb ports] [lunt::xschem::check_ports $netlist_cmfb lunt_cmfb $ports_cmfb]
 } -result [list $ports_cmfb $ports_cmfb]
 
@@ -414,30 +414,30 @@ test schematic-cmfb-ports-6 {the Makefile's netlist recipe, run as make runs it 
     lunt::xschem::check_ports [file join $out lunt_cmfb.spice] lunt_cmfb $ports_cmfb
 } -result $ports_cmfb
 
-test schematic-cmfb-sizes-1 {every device of lunt_cmfb in hand-sizes.json is in the netlist with its model, w, l, ng and m} -constraints builtcmfb -body {
+test schematic-cmfb-sizes-1 {every device of lunt_cmfb in sizes-schematic.json is in the netlist with its model, w, l, ng and m} -constraints builtcmfb -body {
     size_problems $hand lunt_cmfb $netlist_cmfb
 } -result {}
 
-test schematic-cmfb-sizes-2 {a sizes dict with M7's w 1 um above the netlisted one is reported against the same netlist} -constraints builtcmfb -body {
+test schematic-cmfb-sizes-2 {a sizes dict with M4's w 1 um above the netlisted one is reported against the same netlist} -constraints builtcmfb -body {
     set sizes $hand
-    dict set sizes cells lunt_cmfb devices M7 w [expr {[dict get $hand cells lunt_cmfb devices M7 w] + 1.0}]
+    dict set sizes cells lunt_cmfb devices M4 w [expr {[dict get $hand cells lunt_cmfb devices M4 w] + 1.0}]
     size_problems $sizes lunt_cmfb $netlist_cmfb
-} -match glob -result {{M7 w=*u, not *}}
+} -match glob -result {{M4 w=*u, not *}}
 
-test schematic-cmfb-nets-1 {every device of lunt_cmfb in hand-sizes.json is connected in the netlist to the nets the sizes file names} -constraints builtcmfb -body {
+test schematic-cmfb-nets-1 {every device of lunt_cmfb in sizes-schematic.json is connected in the netlist to the nets the sizes file names} -constraints builtcmfb -body {
     net_problems $hand lunt_cmfb $netlist_cmfb
 } -result {}
 
-test schematic-cmfb-nets-2 {a copy of the netlist with the gates of M3 (outp) and M4 (vcm) exchanged is reported for both devices} -constraints builtcmfb -body {
+test schematic-cmfb-nets-2 {a copy of the netlist with the gates of M2 (avg) and M3 (vcm) exchanged is reported for both devices} -constraints builtcmfb -body {
     set text [slurp $netlist_cmfb]
-    if {![regsub -line {^(XM3 cmc) outp } $text {\1 vcm } text] || ![regsub -line {^(XM4 nd) vcm } $text {\1 outp } text]} {
-        error "no XM3 or XM4 line to change"
+    if {![regsub -line {^(XM2 cmc) avg } $text {\1 vcm } text] || ![regsub -line {^(XM3 nd) vcm } $text {\1 avg } text]} {
+        error "no XM2 or XM3 line to change"
     }
     set copy [spit [file join $tmp cmfb-gates lunt_cmfb.spice] $text]
     net_problems $hand lunt_cmfb $copy
-} -result {{M3 on cmc vcm t1 vss, not cmc outp t1 vss (d g s b)} {M4 on nd outp t1 vss, not nd vcm t1 vss (d g s b)}}
+} -result {{M2 on cmc vcm tail vss, not cmc avg tail vss (d g s b)} {M3 on nd avg tail vss, not nd vcm tail vss (d g s b)}}
 
-test schematic-cmfb-nets-3 {iref reaches the gates of M1 and M2 only (lunt_cmfb has no diode on it); NMOS bodies are on vss, PMOS bodies on vdd} -constraints builtcmfb -body {
+test schematic-cmfb-nets-3 {iref reaches the gate of the tail M1 only (lunt_cmfb has no diode on it); NMOS bodies are on vss, PMOS bodies on vdd} -constraints builtcmfb -body {
     set instances [lunt::xschem::subckt_instances $netlist_cmfb lunt_cmfb]
     set on_iref {}
     set bodies {}
@@ -446,10 +446,10 @@ test schematic-cmfb-nets-3 {iref reaches the gates of M1 and M2 only (lunt_cmfb 
         foreach terminal {d g s b} node $nodes {
             if {$node eq "iref"} { lappend on_iref $name.$terminal }
         }
-        lappend bodies $model [lindex $nodes 3]
+        if {[string match sg13_lv_* $model]} { lappend bodies $model [lindex $nodes 3] }
     }
     list $on_iref [lsort -unique [lmap {model body} $bodies {list $model $body}]]
-} -result {{XM1.g XM2.g} {{sg13_lv_nmos vss} {sg13_lv_pmos vdd}}}
+} -result {XM1.g {{sg13_lv_nmos vss} {sg13_lv_pmos vdd}}}
 
 test schematic-cmfb-untouched-1 {the written lunt_cmfb, note line and size values taken out, equals its template with the same values taken out} -constraints builtcmfb -body {
     set written [split [slurp [file join $built xschem lunt_cmfb.sch]] \n]
@@ -464,17 +464,17 @@ test schematic-cmfb-untouched-2 {the written lunt_cmfb differs from its template
     expr {[join [lreplace $written 1 1] \n] ne [slurp $template_cmfb]}
 } -result 1
 
-test schematic-cmfb-untouched-3 {a copy of the written lunt_cmfb with one wire moved by 10 fails the comparison with its template} -constraints builtcmfb -body {
+test schematic-cmfb-untouched-3 {a copy of the written lunt_cmfb with one net label moved by 10 fails the comparison with its template} -constraints builtcmfb -body {
     set written [split [slurp [file join $built xschem lunt_cmfb.sch]] \n]
     set text [join [lreplace $written 1 1] \n]
-    if {![regsub -line {^N 580 -180 580 -210 } $text {N 580 -180 580 -220 } text]} { error "no wire to move" }
+    if {![regsub -line {^(C \{devices/lab_pin.sym\} 620) -130 } $text {\1 -140 } text]} { error "no label to move" }
     expr {[unsized $text] eq [unsized [slurp $template_cmfb]]}
 } -result 0
 
 test schematic-cmfb-note-1 {the written lunt_cmfb starts with xschem's version record, then the note naming template and sizes file} -constraints builtcmfb -body {
     lrange [split [slurp [file join $built xschem lunt_cmfb.sch]] \n] 0 1
 } -result [list [lindex [split [slurp $template_cmfb] \n] 0] \
-    "* written by lunt schematic from lunt/topology/fd_miller/lunt_cmfb.sch and blocks/lunt_vga/hand-sizes.json; do not edit"]
+    "* written by lunt schematic from lunt/topology/fd_miller/lunt_cmfb.sch and tests/cases/sizes-schematic.json; do not edit"]
 
 test schematic-cmfb-symbol-1 {the written lunt_cmfb symbol is the template's symbol, byte for byte} -constraints builtcmfb -body {
     expr {[slurp [file join $built xschem lunt_cmfb.sym]] eq [slurp $symbol_cmfb]}
@@ -487,10 +487,10 @@ test schematic-cmfb-repeat-1 {writing lunt_cmfb twice gives the same bytes} -con
 
 test schematic-cmfb-refuse-1 {a lunt_cmfb device of the template without a size is an error naming the device and the template} -body {
     set sizes $hand
-    dict unset sizes cells lunt_cmfb devices M8
+    dict unset sizes cells lunt_cmfb devices M5
     set file [spit [file join $tmp cmfb-no-size sizes.json] [sizes_json $sizes]]
     list [catch {lunt::xschem::schematic $file [file join $tmp cmfb-no-size out] lunt_cmfb} message] $message
-} -result {1 {template lunt/topology/fd_miller/lunt_cmfb.sch: device M8 of lunt_cmfb has no size in /*}} -match glob
+} -result {1 {template lunt/topology/fd_miller/lunt_cmfb.sch: device M5 of lunt_cmfb has no size in /*}} -match glob
 
 test schematic-cmfb-cli-1 {bin/lunt schematic with the cell lunt_cmfb named writes its schematic and symbol only} -body {
     set out [file join $tmp cmfb-cli-out]
@@ -500,7 +500,7 @@ test schematic-cmfb-cli-1 {bin/lunt schematic with the cell lunt_cmfb named writ
 
 # --- sizes: finite, above 0, whole counts ---
 
-# A copy of hand-sizes.json as a sizes file whose size ATTRIBUTE of DEVICE is the JSON text RAW.
+# A copy of sizes-schematic.json as a sizes file whose size ATTRIBUTE of DEVICE is the JSON text RAW.
 proc raw_size_file {name cell device attribute raw} {
     global hand tmp
     set sizes $hand
@@ -639,7 +639,7 @@ proc snapshot {dir} {
     return $entries
 }
 
-# NAME/out holding the files of an earlier run, with other bytes than a run with hand-sizes.json writes, less SKIP.
+# NAME/out holding the files of an earlier run, with other bytes than a run with sizes-schematic.json writes, less SKIP.
 proc earlier_run {name {skip {}}} {
     global tmp
     set out [file join $tmp $name out]

@@ -51,7 +51,7 @@ test size-pick-ties {on a tie the first corner is named, for least and greatest 
 } -result {{x 1.0} {x 3.0}}
 
 test size-worst-just-past {a figure just past its bound changes the verdict: 20.001 nV/rtHz against 20 fails, 19.999 passes} -body {
-    set limits {input_noise 20 gain_error 0.4 gain_step 0.4 bandwidth 3 loop_phase_margin 45 supply_current 1.5 cmfb_phase_margin 45 thd -60}
+    set limits {input_noise 20 gain_error 0.4 gain_step 0.4 bandwidth 3 loop_phase_margin 45 supply_current 1.5 cmfb_phase_margin 45 thd -60 output_cm_min 0.57 output_cm_max 0.63}
     lunt::topology::fd_miller::set_targets $limits
     set row {{value} {
         set e [dict create noise [dict create density [expr {$value * 1e-9}]]]
@@ -98,6 +98,101 @@ foreach {key expected scale unit} {gbw 68.8 1e-6 MHz a0 385.8 1.0 V/V gain_error
         expr {abs($value / $expected - 1.0) <= 0.02 ? "within" : "off by [format %.2f [expr {100.0 * ($value / $expected - 1.0)}]] %"}
     } -result within
 }
+
+# ---------------------------------------------------------------- lunt_cmfb's loop (equation 8) against a hand calculation
+
+# An OTA whose open loop is an integrator well past 100 MHz (A0 1e6, GBW 100 MHz, its other poles at 1e12 Hz) and a
+# sense with no divider (C_s much larger than C_avg) and no pole at cmc: the crossover is A_cmfb gm3 / (2 pi Cc) by
+# hand, 1 x 1 mS / (2 pi 1 pF) = 159.15 MHz, and the margin 90 deg less the dominant pole's rest, 90 deg.
+proc hand_loop {args} {
+    set o [dict create a0 1e6 gbw 1e8 p2 1e12 p3 1e12 fz -1.0 gm1 [expr {2.0 * acos(-1) * 1e8 * 1e-12}] cc 1e-12 \
+        c1 1e-15 c2own 1e-15 gm6 1e3 r1 1e12 gown 1e-12 a1 1e6]
+    set point [dict create acm 1.0 gm3 1e-3 gcmc 1.0 ccmc 1e-18 rs 1e5 cs 1e-9 cavg 1e-18 gds5 1e-6]
+    set net [dict create ra 1e3 rf 1e3]
+    foreach {key value} $args {
+        if {[dict exists $o $key]} { dict set o $key $value } else { dict set point $key $value }
+    }
+    # open_loop reads a0 and gbw as given: the integrator
+    set om [dict merge $o [dict create r2 1.0 a2 1.0]]
+    proc ::lunt::topology::fd_miller::cm_open_loop_hand {o net cavg cs} { return $o }
+    rename ::lunt::topology::fd_miller::cm_open_loop ::lunt::topology::fd_miller::cm_open_loop_real
+    rename ::lunt::topology::fd_miller::cm_open_loop_hand ::lunt::topology::fd_miller::cm_open_loop
+    set result [lunt::topology::fd_miller::cmfb_loop $point $om $net]
+    rename ::lunt::topology::fd_miller::cm_open_loop {}
+    rename ::lunt::topology::fd_miller::cm_open_loop_real ::lunt::topology::fd_miller::cm_open_loop
+    return $result
+}
+
+test size-cmfb-loop-hand {the common-mode loop of an integrator crosses at A_cmfb gm3 / (2 pi Cc) = 159.15 MHz within 1 %, margin 90 deg within 0.5 deg} -body {
+    if {$loaded} { return "no tables" }
+    set r [hand_loop]
+    list [expr {abs([dict get $r ugf] / 159.155e6 - 1.0) < 0.01}] [expr {abs([dict get $r pm] - 90.0) < 0.5}]
+} -result {1 1}
+
+test size-cmfb-loop-gain-doubled {A_cmfb doubled doubles the crossover (a factor of 2 in the sense's gain shows)} -body {
+    if {$loaded} { return "no tables" }
+    format %.3f [expr {[dict get [hand_loop acm 2.0] ugf] / [dict get [hand_loop] ugf]}]
+} -result 2.000
+
+test size-cmfb-loop-divider {C_s equal to C_avg / 2 halves the crossover above the doublet, with the doublet a decade under it} -body {
+    if {$loaded} { return "no tables" }
+    format %.2f [expr {[dict get [hand_loop cs 1e-13 cavg 2e-13 rs 1e6] ugf] / [dict get [hand_loop] ugf]}]
+} -result 0.50
+
+test size-cmfb-loop-pole {a pole at cmc at the integrator's crossover: the crossover falls to 0.78615 of it and the margin to 51.83 deg within 0.1 deg, by hand} -body {
+    if {$loaded} { return "no tables" }
+    # |T| = 1 at x = f'/f with x^4 + x^2 = 1, x = 0.78615; the margin is 90 - atan(x) = 51.83 deg
+    set f [dict get [hand_loop] ugf]
+    set r [hand_loop ccmc [expr {1.0 / (2.0 * acos(-1) * $f)}]]
+    list [format %.4f [expr {[dict get $r ugf] / $f}]] [expr {abs([dict get $r pm] - 51.83) < 0.1}]
+} -result {0.7862 1}
+
+test size-cmfb-loop-internal {lunt_ota's own loop stronger than the sense at DC gives no margin, just past and just inside} -body {
+    if {$loaded} { return "no tables" }
+    # beta_cm gds5 / 2 = 0.5 x gds5 / 2 against A_cmfb gm3 = 1 mS
+    list [dict get [hand_loop gds5 4.001e-3] pm] [expr {[dict get [hand_loop gds5 3.999e-3] pm] ne ""}] \
+        [format %.3f [dict get [hand_loop gds5 2e-3] ratio]]
+} -result {{} 1 2.000}
+
+test size-cmfb-return-ratio-sign {the return ratio at cmc is negative when lunt_ota's own loop passes 1 at DC, positive below} -body {
+    if {$loaded} { return "no tables" }
+    # Z(0) = A0 / gm1 = 1e6 / 6.28e-4: the own loop is 0.5 gds5 / 2 x Z(0), 1 at gds5 = 2.513e-9 S
+    list [expr {[dict get [hand_loop gds5 1e-8] return_ratio] < 0}] [expr {[dict get [hand_loop gds5 1e-9] return_ratio] > 0}]
+} -result {1 1}
+
+# The averaging capacitor's side: the largest whose divider holds the crossover within cmc_pole_share of the pole
+# at every corner, whichever corner binds and in either order of the corners.
+proc side_case {first second} {
+    global sizer_corners
+    set corners [lrange $sizer_corners 0 1]
+    set cc [dict create]
+    set found [dict create]
+    foreach c $corners spec [list $first $second] {
+        lassign $spec pcmc
+        dict set cc [dict get $c name] 1e-12
+        dict set found [dict get $c name] [dict create acm 1.0 gm3 [expr {2.0 * acos(-1) * 1e8 * 1e-12}] pcmc $pcmc cavg 400e-15]
+    }
+    set a [lunt::topology::fd_miller::averaging_side $corners $found $cc]
+    set b [lunt::topology::fd_miller::averaging_side [lreverse $corners] $found $cc]
+    return [list $a [expr {$a == $b}]]
+}
+
+test size-cmfb-side-binding {the corner with the lower pole at cmc binds, in either order; the side's cmim stays under the hand bound at both corners and the next side passes it} -body {
+    if {$loaded} { return "no tables" }
+    set sizer_corners [lunt::sizer::read_corners $sheet [lunt::datasheet::limits_rows $limits_file]]
+    # crossover 100 MHz without the divider; at a pole of 500 MHz H = 0.4 x 500 / 100 = 2 binds nothing, at 150 MHz
+    # H = 0.6 and C_s = 0.6 x 400 fF / (2 x 0.4) = 300 fF
+    lassign [side_case {150e6} {500e6}] side same
+    set bound [expr {0.6 * 400e-15 / (2.0 * 0.4)}]
+    set next [expr {$side + 0.5}]
+    set under 1
+    set past 0
+    foreach c [lrange $sizer_corners 0 1] {
+        if {[lunt::sizer::cmim $c $side $side] > $bound} { set under 0 }
+        if {[lunt::sizer::cmim $c $next $next] > $bound} { set past 1 }
+    }
+    list $same $under $past
+} -result {1 1 1}
 
 # ---------------------------------------------------------------- whole runs of lunt size
 

@@ -16,6 +16,7 @@ namespace eval lunt::topology::fd_miller {
         cmfb_phase_margin_deg 55.0
         supply_ma 1.2
         headroom_mv 50.0
+        output_cm_mv 15.0
         quantisation_db 0.05
         switch_noise_share 0.10
     }
@@ -49,11 +50,22 @@ namespace eval lunt::topology::fd_miller {
     variable cap_sides {}
     for {set a 10.0} {$a <= 60.0} {set a [expr {$a + 0.5}]} { lappend cap_sides $a }
 
-    # lunt_cmfb in this round: its sensing devices keep their hand-calculated size
-    variable sense_device {w 24.0 l 1.0 ng 8}
+    # lunt_cmfb: the averaging resistors' share of the output load at code 8, their width and longest segment (um),
+    # the loop's crossover against the pole at cmc, and the grids of its pair and tail
+    variable averaging_load 0.15
+    variable averaging_width 0.5
+    variable averaging_segment 40.0
+    variable cmc_pole_share 0.4
+    variable sense_lengths {0.3 0.5 1.0}
+    variable sense_gm_id {20 17 14 11}
+    variable sense_tail_units {4 6 8 10 12 14 16 20 24 28 32}
+    # The pair's gm/ID at tt taken before lunt_cmfb is sized, for the loads' common-mode check
+    variable sense_gm_id_first 15
+    # Poly to substrate, per um2 of an rppd body; an assumed figure, since the tables hold no rppd capacitance
+    variable poly_cap 0.09e-15
 
     # The most fingers the cells' layout scripts draw for each device
-    variable drawn_most {M1 80 M3 24 M5 32 M6 48 M8 64 kt 16}
+    variable drawn_most {M1 80 M3 24 M5 32 M6 48 M8 64 kt 32 sense 32 diode 24}
 }
 
 # ---- the operating point --------------------------------------------------------------------------------------
@@ -178,13 +190,14 @@ proc lunt::topology::fd_miller::ota {d c p} {
     # node capacitances
     set c1 [expr {[dict get $m6 cgg] + [drain_cap n $c [dict get $w M1] [dict get $p x]] \
         + [drain_cap p $c [dict get $w M3] [expr {$vdd - [dict get $p x]}]]}]
-    set sense [sense_point $d $c $p]
-    set c2 [expr {[dict get $c cload] + [drain_cap p $c [dict get $w M6] [expr {$vdd - $vcm}]] \
-        + [drain_cap n $c [expr {[dict get $d k8] * [dict get $w unit]}] $vcm] + [dict get $sense cgg]}]
+    lassign [cmfb_load $d $c $p] gsense csense
+    set c2own [expr {[dict get $c cload] + [drain_cap p $c [dict get $w M6] [expr {$vdd - $vcm}]] \
+        + [drain_cap n $c [expr {[dict get $d k8] * [dict get $w unit]}] $vcm]}]
+    set c2 [expr {$c2own + $csense}]
 
     # gains
     set r1 [expr {1.0 / ([dict get $m1 gds] + [dict get $m3 gds])}]
-    set r2 [expr {1.0 / ([dict get $m6 gds] + [dict get $m8 gds] + 1.0 / $rt)}]
+    set r2 [expr {1.0 / ([dict get $m6 gds] + [dict get $m8 gds] + $gsense + 1.0 / $rt)}]
     set gm1 [dict get $m1 gm]
     set gm6 [dict get $m6 gm]
     set a1 [expr {$gm1 * $r1}]
@@ -209,11 +222,12 @@ proc lunt::topology::fd_miller::ota {d c p} {
     set white [expr {2.0 * ([dict get $m1 sid] + [dict get $m3 sid]) / ($gm1 * $gm1) + 2.0 * ([dict get $m6 sid] + [dict get $m8 sid]) / pow($gm6 * $a1, 2)}]
 
     return [dict create cc $cc rz $rz rt $rt c1 $c1 c2 $c2 r1 $r1 r2 $r2 gm1 $gm1 gm6 $gm6 a1 $a1 a2 $a2 \
-        gout [expr {[dict get $m6 gds] + [dict get $m8 gds]}] \
+        gout [expr {[dict get $m6 gds] + [dict get $m8 gds] + $gsense}] gown [expr {[dict get $m6 gds] + [dict get $m8 gds]}] \
+        c2own $c2own gsense $gsense csense $csense \
         a0 [expr {$a1 * $a2}] cceff $cceff gbw $gbw p2 $p2 fz $fz p3 $p3 \
         noise_pair $noise_pair noise_load $noise_load noise_stage $noise_stage \
         noise [expr {$noise_pair + $noise_load + $noise_stage}] white $white \
-        cin [expr {[dict get $m1 cgg]}] sense $sense]
+        cin [expr {[dict get $m1 cgg]}]]
 }
 
 # A(jw) of the OTA, one half-circuit, as {re im}.
@@ -247,7 +261,8 @@ proc lunt::topology::fd_miller::network {d c o k} {
         lassign [dict get $d switch $j] sn sp
         set cin [expr {$cin + [gate_cap $c $sn $sp [dict get $c vcm]]}]
     }
-    set cf [expr {[dict get $d cf $k] > 0 ? [cmim $c [dict get $d cf $k] [dict get $d cf $k]] : 0.0}]
+    # no feedback capacitor before the switches are sized
+    set cf [expr {[dict exists $d cf $k] && [dict get $d cf $k] > 0 ? [cmim $c [dict get $d cf $k] [dict get $d cf $k]] : 0.0}]
     return [dict create ga [expr {1.0 / ($n * $ru)}] gf [expr {1.0 / (($count - $n) * $ru)}] \
         gon [expr {1.0 / [gate_ron $c $wn $wp [dict get $c vcm]]}] cin $cin cf $cf \
         ra [expr {$n * $ru}] rf [expr {($count - $n) * $ru}] ron [gate_ron $c $wn $wp [dict get $c vcm]]]
@@ -362,100 +377,225 @@ proc lunt::topology::fd_miller::bandwidth {o net} {
     return [expr {sqrt($lo * $hi)}]
 }
 
-# ---- lunt_cmfb (equation 8, its present sizes) ----------------------------------------------------------------
+# ---- lunt_cmfb (equation 8) -----------------------------------------------------------------------------------
 
-# lunt_cmfb's sensing device at balance, for the output capacitance: its figures at corner C.
+# The length [um] of an rppd of W x L with B bends, as the kit's model counts it.
+proc lunt::topology::fd_miller::bent_length {w l b} {
+    return [expr {($b + 1) * $l + (2.0 / 1.85 * ($w + 0.006) + 0.18) * $b}]
+}
+
+# An averaging resistor RS {w l b} at corner C [ohm].
+proc lunt::topology::fd_miller::averaging_r {c rs} {
+    set w [dict get $rs w]
+    return [rppd $c $w [bent_length $w [dict get $rs l] [dict get $rs b]]]
+}
+
+# lunt_cmfb's load on each output at corner C, as {conductance capacitance}: the averaging resistor and the
+# capacitor across it, both to the sense node, which the differential signal does not move. The hand-sized cells'
+# differential-difference sense loads the output with a sensing gate only.
+proc lunt::topology::fd_miller::cmfb_load {d c p} {
+    set cm [dict get $d cmfb]
+    if {[dict get $cm kind] eq "dda"} {
+        return [list 0.0 [dict get [sense_point $d $c $p] cgg]]
+    }
+    set cs [dict get $cm cs]
+    return [list [expr {1.0 / [averaging_r $c [dict get $cm rs]]}] [cmim $c $cs $cs]]
+}
+
+# The hand-sized cells' sensing device at balance: its figures at corner C.
 proc lunt::topology::fd_miller::sense_point {d c p} {
-    variable sense_device
-    set kt [dict get $d kt]
-    set it [expr {$kt * [dict get $c iref]}]
+    set cm [dict get $d cmfb]
+    set it [expr {[dict get $cm kt] * [dict get $c iref]}]
     set vcm [dict get $c vcm]
     set vgs 0.35
     for {set i 0} {$i < 3} {incr i} {
         set t1 [expr {$vcm - $vgs}]
-        set m [mos n $c [dict get $sense_device l] [dict get $sense_device w] [expr {$it / 2.0}] \
-            [expr {max(0.1, [dict get $p cmc] - $t1)}] $t1]
+        set m [mos n $c [dict get $cm l] [dict get $cm w] [expr {$it / 2.0}] [expr {max(0.1, [dict get $p cmc] - $t1)}] $t1]
         set vgs [dict get $m vgs]
     }
-    dict set m vgs_body $vgs
     return $m
 }
 
-# lunt_cmfb at corner C: currents, headroom, static error, and its loop's crossover and margin.
-proc lunt::topology::fd_miller::cmfb {d c p o} {
-    return [cmfb_loop [cmfb_point $d $c $p $o] $o]
+# The averaging resistor of design D: R_s = R_f(8) / averaging_load at tt, in segments of at most averaging_segment.
+proc lunt::topology::fd_miller::averaging_resistor {d tt} {
+    variable averaging_load
+    variable averaging_width
+    variable averaging_segment
+    set w $averaging_width
+    set rf [expr {([dict get $d ladder count] - [dict get $d ladder n 8]) * [rppd $tt [dict get $d ladder w] [dict get $d ladder l]]}]
+    set target [expr {$rf / $averaging_load}]
+    set heads [rppd $tt $w 0.0]
+    set length [expr {($target - $heads) / ([rppd $tt $w 1.0] - $heads)}]
+    set b [expr {max(0, int(ceil($length / $averaging_segment)) - 1)}]
+    set l [expr {round(100.0 * ($length - [bent_length $w 0.0 $b]) / ($b + 1)) / 100.0}]
+    return [dict create w $w l $l b $b]
 }
 
-# lunt_cmfb's devices at corner C: currents, cmc, headroom, the loop's gain and the pole at cmc.
+# lunt_cmfb's first sizes, before its own step: the tail of lunt_ota's tail units, the diodes of lunt_ota's loads,
+# the pair at sense_gm_id_first and L 0.5 um at tt.
+proc lunt::topology::fd_miller::first_cmfb {d tt} {
+    variable sense_gm_id_first
+    set f $lunt::sizer::finger
+    set kt [dict get $d k5]
+    set idw [density n $tt 0.5 0.3 $sense_gm_id_first]
+    set ng [expr {max(2, 2 * int(round($kt * [dict get $tt iref] / 2.0 / ($idw * 1e-6) / (2.0 * $f))))}]
+    return [dict create kind average kt $kt diode [dict create ng [dict get $d M3 ng]] \
+        pair [dict create ng $ng l 0.5 gm_id $sense_gm_id_first] rs [averaging_resistor $d $tt] cs 10.0]
+}
+
+# lunt_cmfb at corner C: its devices at balance (cmfb_point) and its loop with the network NET (cmfb_loop).
+proc lunt::topology::fd_miller::cmfb {d c p o net} {
+    return [cmfb_loop [cmfb_point $d $c $p $o] $o $net]
+}
+
+# lunt_cmfb's devices at balance at corner C, with lunt_ota's point P: currents, cmc, the static error, headroom,
+# the sense's gain, and the conductance and capacitance at cmc and at the sense node.
 proc lunt::topology::fd_miller::cmfb_point {d c p o} {
-    variable sense_device
-    set pi [expr {acos(-1)}]
+    variable poly_cap
+    set cm [dict get $d cmfb]
+    set f $lunt::sizer::finger
     set vdd [dict get $p vdd]
     set vcm [dict get $c vcm]
     set iref [dict get $c iref]
     set w [widths $d]
     set lm [dict get $d mirror l]
-    set kt [dict get $d kt]
-    set sense [dict get $o sense]
-    set t1 [expr {$vcm - [dict get $sense vgs_body]}]
-    set mt [mos n $c $lm [expr {$kt * [dict get $w unit]}] [expr {$kt * $iref}] [expr {max(0.1, $t1)}]]
-    set it [expr {$kt * $iref * (1.0 + [dict get $mt gds_id] * ($t1 - [dict get $p vgs10]))}]
-    set m7 [mos p $c [dict get $d M3 l] [dict get $w M3] $it 0.6]
-    set m7 [mos p $c [dict get $d M3 l] [dict get $w M3] $it [dict get $m7 vgs]]
-    set cmc [expr {$vdd - [dict get $m7 vgs]}]
+    set kt [dict get $cm kt]
+    set ws [expr {[dict get $cm pair ng] * $f}]
+    set ls [dict get $cm pair l]
+    set w4 [expr {[dict get $cm diode ng] * $f}]
+    set l4 [dict get $d M3 l]
 
-    # static error: the loop moves the output common mode until M7's gate meets the cmc that lunt_ota needs
-    set g [dict get $sense gm]
-    set acm [expr {$g / ([dict get $m7 gm] + [dict get $m7 gds] + 2.0 * [dict get $sense gds])}]
-    set error [expr {-([dict get $p cmc] - $cmc) / $acm}]
+    # tail and pair, the tail's current with its drain voltage, the pair's drain first at lunt_ota's cmc
+    set it [expr {$kt * $iref}]
+    set vgs 0.4
+    set cmc [dict get $p cmc]
+    for {set i 0} {$i < 3} {incr i} {
+        set t [expr {$vcm - $vgs}]
+        set mt [mos n $c $lm [expr {$kt * [dict get $w unit]}] [expr {$kt * $iref}] [expr {max(0.1, $t)}]]
+        set it [expr {$kt * $iref * (1.0 + [dict get $mt gds_id] * ($t - [dict get $p vgs10]))}]
+        set m2 [mos n $c $ls $ws [expr {$it / 2.0}] [expr {max(0.1, $cmc - $t)}] [expr {max(0.0, $t)}]]
+        set vgs [dict get $m2 vgs]
+    }
+    set t [expr {$vcm - $vgs}]
 
-    # the loop's gain A_cmfb gm3 / Cc and the pole at cmc
+    # diodes at cmc and nd, then the pair at that cmc
+    set m4 [mos p $c $l4 $w4 [expr {$it / 2.0}] 0.6]
+    set m4 [mos p $c $l4 $w4 [expr {$it / 2.0}] [dict get $m4 vgs]]
+    set cmc [expr {$vdd - [dict get $m4 vgs]}]
+    set m2 [mos n $c $ls $ws [expr {$it / 2.0}] [expr {max(0.1, $cmc - $t)}] [expr {max(0.0, $t)}]]
+
+    # static error: the loop moves the output common mode until cmc meets the cmc that lunt_ota needs
+    set gcmc [expr {[dict get $m4 gm] + [dict get $m4 gds] + [dict get $m2 gds]}]
+    set acm [expr {[dict get $m2 gm] / 2.0 / $gcmc}]
+    set error [expr {($cmc - [dict get $p cmc]) / $acm}]
+
+    # cmc carries lunt_ota's two load gates; the sense node M2's gate and the resistors' ends
     set m3 [dict get $p m3]
-    set ccmc [expr {2.0 * [dict get $m3 cgg] + [dict get $m7 cgg] + [drain_cap p $c [dict get $w M3] [dict get $m7 vgs]] \
-        + 2.0 * [drain_cap n $c [dict get $sense_device w] $cmc]}]
-    set sense_vds [expr {$cmc - $t1}]
-    return [dict create it $it idd [expr {2.0 * $it}] cmc $cmc t1 $t1 acm $acm error $error \
-        pcmc [expr {[dict get $m7 gm] / (2.0 * $pi * $ccmc)}] \
-        unity [expr {$acm * [dict get $m3 gm] / (2.0 * $pi * [dict get $o cc])}] \
-        headroom [dict create tail [expr {$t1 - [dict get $mt vdsat]}] sense [expr {$sense_vds - [dict get $sense vdsat]}] \
-            diode [expr {[dict get $m7 vgs] - [dict get $m7 vdsat]}]]]
+    set ccmc [expr {2.0 * [dict get $m3 cgg] + [dict get $m4 cgg] + [drain_cap p $c $w4 [dict get $m4 vgs]] \
+        + [drain_cap n $c $ws $cmc]}]
+    set rs [dict get $cm rs]
+    set body [expr {0.5 * [bent_length [dict get $rs w] [dict get $rs l] [dict get $rs b]] * [dict get $rs w] * $poly_cap}]
+    set cavg [expr {[dict get $m2 cgg] + 2.0 * $body}]
+
+    # headroom VDS - Vdsat; the reference device M3 sits as M2 at balance
+    set headroom [dict create tail [expr {$t - [dict get $mt vdsat]}] pair [expr {$cmc - $t - [dict get $m2 vdsat]}] \
+        diode [expr {[dict get $m4 vgs] - [dict get $m4 vdsat]}]]
+    foreach {name m} [list tail $mt pair $m2 diode $m4] {
+        if {[dict get $m clamped]} { dict set headroom $name -1.0 }
+    }
+    set cs [dict get $cm cs]
+    return [dict create it $it idd $it cmc $cmc tail $t acm $acm error $error tone_error $error slope_ratio 1.0 \
+        vocm_tone [expr {$vcm + $error}] \
+        gcmc $gcmc ccmc $ccmc pcmc [expr {$gcmc / (2.0 * acos(-1) * $ccmc)}] \
+        rs [averaging_r $c $rs] cs [cmim $c $cs $cs] cavg $cavg \
+        gm2 [dict get $m2 gm] gm3 [dict get $m3 gm] gds5 [dict get $p m5 gds] headroom $headroom]
 }
 
-# The common-mode loop of POINT with the OTA's second pole, zero and third pole from O:
-# T_cm(s) = A_cmfb gm3 / (s Cc) (1 + s/wz) / ((1 + s/wcmc)(1 + s/wp2)(1 + s/wp3)). Adds its crossover and margin.
-proc lunt::topology::fd_miller::cmfb_loop {point o} {
+# lunt_ota O for the common mode: each output loaded by R_a + R_f to vcm and by C_s in series with half the sense
+# node's capacitance.
+proc lunt::topology::fd_miller::cm_open_loop {o net cavg cs} {
     set pi [expr {acos(-1)}]
-    set unity [dict get $point unity]
-    set pcmc [dict get $point pcmc]
-    set p2 [dict get $o p2]
-    set p3 [dict get $o p3]
-    set fz [dict get $o fz]
+    set half [expr {$cavg / 2.0}]
+    set c2 [expr {[dict get $o c2own] + $cs * $half / ($cs + $half)}]
+    set c1 [dict get $o c1]
+    set cc [dict get $o cc]
+    set gm6 [dict get $o gm6]
+    set r1 [dict get $o r1]
+    set r2 [expr {1.0 / ([dict get $o gown] + 1.0 / ([dict get $net ra] + [dict get $net rf]))}]
+    set a2 [expr {$gm6 * $r2}]
+    set cceff [expr {$cc + ($c1 + $cc) / ($gm6 * $r2) + ($c2 + $cc) / ($gm6 * $r1)}]
+    return [dict replace $o c2 $c2 r2 $r2 a2 $a2 a0 [expr {[dict get $o a1] * $a2}] cceff $cceff \
+        gbw [expr {[dict get $o gm1] / (2.0 * $pi * $cceff)}] \
+        p2 [expr {$gm6 * $cc / ($c1 * $c2 + $cc * ($c1 + $c2)) / (2.0 * $pi)}]]
+}
+
+# The loop's two factors at F: Z(jw) = A_cm(jw) / gm1, from a current at x to the output, and
+# B(jw) = H(jw) A_cmfb(jw) gm3 - beta_cm gds5 / 2, with H the sense node's doublet and A_cmfb the sense's gain
+# with its pole at cmc. The second term of B is lunt_ota's own common-mode loop through R_f, R_a and its tail.
+proc lunt::topology::fd_miller::cm_factors {point om internal f} {
+    set s [expr {2.0 * acos(-1) * $f}]
+    set rs [dict get $point rs]
+    set cs [dict get $point cs]
+    set h [cdiv [list 1.0 [expr {$s * $rs * $cs}]] [list 1.0 [expr {$s * $rs * ($cs + [dict get $point cavg] / 2.0)}]]]
+    set a [cdiv [list [expr {[dict get $point acm] * [dict get $point gm3]}] 0.0] \
+        [list 1.0 [expr {$s * [dict get $point ccmc] / [dict get $point gcmc]}]]]
+    set sense [cmul $h $a]
+    set z [cdiv [open_loop $om $f] [list [dict get $om gm1] 0.0]]
+    return [list $z $sense [csub $sense [list $internal 0.0]]]
+}
+
+# The common-mode loop of POINT on lunt_ota O with the feedback network NET. The characteristic is 1 + Z B = 0; Z B
+# has no pole in the right half-plane, so its crossover and margin are the loop's. Adds them, the gain of lunt_ota's
+# own loop at DC (above 1, the return ratio that a probe at cmc reads is negative at low frequencies) and that
+# return ratio at 10 kHz, Z H A_cmfb gm3 / (1 - Z beta_cm gds5 / 2).
+proc lunt::topology::fd_miller::cmfb_loop {point o net} {
+    set pi [expr {acos(-1)}]
+    set cs [dict get $point cs]
+    set om [cm_open_loop $o $net [dict get $point cavg] $cs]
+    set beta [expr {[dict get $net ra] / ([dict get $net ra] + [dict get $net rf])}]
+    set internal [expr {$beta * [dict get $point gds5] / 2.0}]
     set size {{f} {
-        upvar 1 unity unity pcmc pcmc p2 p2 p3 p3 fz fz
-        set m [expr {$unity / $f / hypot(1.0, $f / $pcmc) / hypot(1.0, $f / $p2) / hypot(1.0, $f / $p3)}]
-        if {$fz > 0} { set m [expr {$m * hypot(1.0, $f / $fz)}] }
-        return $m
-    }}
-    set f 1e3
-    set lo $f
-    set fc ""
-    while {$f < 1e11} {
-        set f [expr {$f * 2.0}]
-        if {[apply $size $f] < 1.0} { set fc $f; break }
+        upvar 1 point point om om internal internal
+        lassign [cm_factors $point $om $internal $f] z sense b
+        return [expr {[cabs $z] * [cabs $b]}]
+    } ::lunt::topology::fd_miller}
+    lassign [cm_factors $point $om $internal 1e4] z sense b
+    set rr [cdiv [cmul $z $sense] [csub {1.0 0.0} [cmul $z [list $internal 0.0]]]]
+    set result [dict merge $point [dict create beta_cm $beta \
+        internal_dc [expr {[dict get $om a0] / [dict get $om gm1] * $internal}] \
+        ratio [expr {[dict get $point acm] * [dict get $point gm3] / $internal}] \
+        return_ratio [lindex $rr 0] ugf "" pm ""]]
+    if {[dict get $point acm] * [dict get $point gm3] <= $internal} { return $result }
+
+    # crossover of |Z B|, first bracketed about the integrator's, then the phase of Z from its factors and of B
+    set h [expr {2.0 * $cs / (2.0 * $cs + [dict get $point cavg])}]
+    set guess [expr {$h * [dict get $point acm] * [dict get $point gm3] / (2.0 * $pi * [dict get $o cc])}]
+    set lo [expr {$guess / 8.0}]
+    set hi [expr {$guess * 8.0}]
+    if {!([apply $size $lo] >= 1.0 && [apply $size $hi] < 1.0)} {
+        set f 1e3
+        if {[apply $size $f] < 1.0} { return $result }
         set lo $f
-    }
-    set pm ""
-    if {$fc ne ""} {
-        set hi $fc
-        for {set i 0} {$i < 24} {incr i} {
-            set mid [expr {sqrt($lo * $hi)}]
-            if {[apply $size $mid] < 1.0} { set hi $mid } else { set lo $mid }
+        while {$f < 1e11} {
+            set f [expr {$f * 4.0}]
+            if {[apply $size $f] < 1.0} break
+            set lo $f
         }
-        set fc [expr {sqrt($lo * $hi)}]
-        set pm [expr {90.0 - 180.0 / $pi * (atan($fc / $pcmc) + atan($fc / $p2) + atan($fc / $p3))}]
-        if {$fz > 0} { set pm [expr {$pm + 180.0 / $pi * atan($fc / $fz)}] }
+        if {$f >= 1e11} { return $result }
+        set hi $f
     }
-    return [dict merge $point [dict create ugf $fc pm $pm]]
+    for {set i 0} {$i < 20} {incr i} {
+        set mid [expr {sqrt($lo * $hi)}]
+        if {[apply $size $mid] < 1.0} { set hi $mid } else { set lo $mid }
+    }
+    set fc [expr {sqrt($lo * $hi)}]
+    lassign [cm_factors $point $om $internal $fc] z sense b
+    set phase [expr {-atan($fc * [dict get $om a0] / [dict get $om gbw]) - atan($fc / [dict get $om p2]) - atan($fc / [dict get $om p3])}]
+    if {[dict get $om fz] > 0} { set phase [expr {$phase + atan($fc / [dict get $om fz])}] }
+    set phase [expr {$phase + [carg $b]}]
+    dict set result ugf $fc
+    dict set result pm [expr {180.0 + 180.0 / $pi * $phase}]
+    return $result
 }
 
 # ---- evaluation of a whole design ------------------------------------------------------------------------------
@@ -500,12 +640,13 @@ proc lunt::topology::fd_miller::evaluate_corner {d c} {
         density [expr {sqrt($total)}] band_density $band_density \
         snr_db [expr {20.0 * log10($out_rms / ([gain 8] * sqrt($band_power)))}]]
 
-    # lunt_cmfb
-    dict set e cmfb [cmfb $d $c $p $o]
+    # lunt_cmfb, its loop at codes 8 and 0
+    dict set e cmfb [cmfb $d $c $p $o $net8]
+    dict set e cmfb0 [cmfb_loop [dict get $e cmfb] $o [dict get $e code 0 net]]
 
     # supply current at 1.2 V, iref included
     set p12 [op $d $c 1.2]
-    set cm12 [cmfb $d $c $p12 [ota $d $c $p12]]
+    set cm12 [cmfb_point $d $c $p12 [ota $d $c $p12]]
     dict set e supply [expr {[dict get $c iref] + [dict get $p12 i5] + 2.0 * [dict get $p12 i8] + [dict get $cm12 idd]}]
 
     # THD bound: the second stage's own distortion at the output swing, divided by 1 + T at the test frequency
@@ -584,10 +725,15 @@ proc lunt::topology::fd_miller::verdicts {ev limits} {
         dict for {name v} [dict get $e cmfb headroom] { set m [expr {min($m, $v)}] }
         expr {1e3 * $m}
     } [target headroom_mv] "" min
-    apply $add output_cm_error mV greatest {expr {1e3 * abs([dict get $e cmfb error])}} 30.0 [expr {1e3 * min([dict get $limits output_cm_max] - 0.6, 0.6 - [dict get $limits output_cm_min])}] max
+    apply $add output_cm_error mV greatest {expr {1e3 * max(abs([dict get $e cmfb error]), abs([dict get $e cmfb tone_error]))}} [target output_cm_mv] [expr {1e3 * min([dict get $limits output_cm_max] - 0.6, 0.6 - [dict get $limits output_cm_min])}] max
+    apply $add sense_slope_ratio - least {dict get $e cmfb slope_ratio} 0.5 "" min
     apply $add cmfb_phase_margin deg least {
-        set pm [dict get $e cmfb pm]
-        expr {$pm eq "" ? -1e99 : $pm}
+        set m 1e99
+        foreach key {cmfb cmfb0} {
+            set pm [dict get $e $key pm]
+            set m [expr {$pm eq "" ? -1e99 : min($m, $pm)}]
+        }
+        set m
     } [target cmfb_phase_margin_deg] [dict get $limits cmfb_phase_margin] min
     return $rows
 }
@@ -636,6 +782,8 @@ proc lunt::topology::fd_miller::set_targets {limits} {
         dict set effective $name [expr {$sense eq "max" ? min($own, $limit) : max($own, $limit)}]
     }
     dict set effective cmfb_limit_deg [dict get $limits cmfb_phase_margin]
+    dict set effective supply_limit_ma [dict get $limits supply_current]
+    dict set effective output_cm_limit_mv [expr {1e3 * min([dict get $limits output_cm_max] - 0.6, 0.6 - [dict get $limits output_cm_min])}]
     dict set effective gain_error_limit_db [dict get $limits gain_error]
 }
 
@@ -730,7 +878,7 @@ proc lunt::topology::fd_miller::step_pair {d corners budget gbw_target} {
     variable load_lengths
     variable load_gm_id
     variable frequency
-    variable sense_device
+    variable sense_gm_id_first
     set tt [lindex $corners 0]
     set f $lunt::sizer::finger
     set pi [expr {acos(-1)}]
@@ -847,18 +995,12 @@ proc lunt::topology::fd_miller::step_pair {d corners budget gbw_target} {
                                 foreach c $corners {
                                     set cc [expr {min($cc, [dict get $gm1 [dict get $c name]] / (2.0 * $pi * $gbw_target) / [cmim $c 20.0 20.0] * [cmim $tt 20.0 20.0])}]
                                 }
-                                set kt [expr {max(2, int(round($k5 / 2.0)))}]
+                                # lunt_cmfb's crossover A_cmfb gm3 / (2 pi Cc) = (gm/ID of its pair) I1 / 2 / (2 pi Cc)
                                 foreach c $corners {
                                     set name [dict get $c name]
                                     set cmim [expr {$cc * [cmim $c 20.0 20.0] / [cmim $tt 20.0 20.0]}]
-                                    set it [expr {$kt * [dict get $c iref] * [dict get $pair $name factor]}]
-                                    set skey "sense $name [format %.4e $it]"
-                                    if {![info exists pair_cache($skey)]} {
-                                        if {[catch {mos n $c [dict get $sense_device l] [dict get $sense_device w] [expr {$it / 2.0}] 0.3} pair_cache($skey)]} { set pair_cache($skey) "" }
-                                    }
-                                    set sense $pair_cache($skey)
-                                    if {$sense eq ""} { set ok 0; break }
-                                    set ugf [expr {[dict get $sense gm] / (2.0 * $pi * $cmim)}]
+                                    set i1 [expr {[dict get $pair $name idw] * 1e-6 * $w1}]
+                                    set ugf [expr {$sense_gm_id_first / 2.0 * $i1 / (2.0 * $pi * $cmim)}]
                                     set gbw [expr {[dict get $gm1 $name] / (2.0 * $pi * $cmim)}]
                                     set pm [expr {90.0 - 180.0 / $pi * (atan($ugf / [dict get $load $name pcmc]) + atan($ugf / (1.5 * $gbw)))}]
                                     if {$pm < $pm_target} { set ok 0; set worst [expr {max($worst, 1.0 + ($pm_target - $pm) / $pm_target)}]; break }
@@ -869,7 +1011,6 @@ proc lunt::topology::fd_miller::step_pair {d corners budget gbw_target} {
                             set ng3 [expr {max(2, 2 * int(round($w3 / (2.0 * $f))))}]
                             if {$ng1 > [dict get $drawn_most M1] || $ng3 > [dict get $drawn_most M3]} break
                             set choice [dict create mirror [dict create l $lm fingers $fingers] k5 $k5 \
-                                kt [expr {max(2, int(round($k5 / 2.0)))}] \
                                 M1 [dict create ng $ng1 l $l1 gm_id $g1] M3 [dict create ng $ng3 l $l3 gm_id $g3]]
                             if {$ok} {
                                 if {$found eq "" || $k5 < [dict get $found k5]} { set found $choice }
@@ -960,7 +1101,8 @@ proc lunt::topology::fd_miller::step_stage {d corners budget} {
                         set worst [expr {max($worst, 1.0 + ($margin - $h) / $margin)}]
                         if {$h < $margin} { set usable 0 }
                     }
-                    dict set points [dict get $c name] [list $p $o [cmfb_point $trial $c $p $o]]
+                    set nets [list [network $trial $c $o 0]]
+                    dict set points [dict get $c name] [list $p $o [cmfb_point $trial $c $p $o] $nets]
                 }]} { set usable 0; set worst 1e12 }
                 if {$worst >= 1e9} break
             }
@@ -979,7 +1121,7 @@ proc lunt::topology::fd_miller::step_stage {d corners budget} {
                 set worst_limit 0.0
                 set loss_tt ""
                 foreach c $corners {
-                    lassign [dict get $points [dict get $c name]] p o point
+                    lassign [dict get $points [dict get $c name]] p o point nets
                     set m6 [dict get $p m6]
                     set gm6 [expr {[dict get $m6 gm] * $scale}]
                     set cgg6 [expr {[dict get $m6 cgg] * $scale}]
@@ -1004,12 +1146,16 @@ proc lunt::topology::fd_miller::step_stage {d corners budget} {
                     set room_target [expr {[target gain_error_db] - [target quantisation_db]}]
                     set room_limit [expr {[target gain_error_limit_db] - [target quantisation_db]}]
 
-                    # the common-mode loop with this p2
-                    set cm [cmfb_loop $point [dict replace $o p2 $p2]]
-                    set pm [dict get $cm pm]
+                    # the common-mode loop with this second stage at code 0, its worse code
+                    set os [dict replace $o gm6 $gm6 c1 $c1 c2own [expr {$cload + ([dict get $o c2own] - $cload) * $scale}] \
+                        gown [expr {[dict get $o gown] * $scale}]]
+                    set pm 1e99
+                    foreach net $nets {
+                        set q [dict get [cmfb_loop $point $os $net] pm]
+                        set pm [expr {$q eq "" ? -1e9 : min($pm, $q)}]
+                    }
                     set cmt [target cmfb_phase_margin_deg]
                     set cml [target cmfb_limit_deg]
-                    if {$pm eq ""} { set pm -1e9 }
                     set worst_target [expr {max($worst_target, $w, $spread / $room_target, 1.0 + ($cmt - $pm) / $cmt)}]
                     set worst_limit [expr {max($worst_limit, $w, $spread / $room_limit, 1.0 + ($cml - $pm) / $cml)}]
                     if {$worst_limit > 1.0 && $found_limit ne ""} break
@@ -1082,6 +1228,149 @@ proc lunt::topology::fd_miller::step_nulling {d corners} {
     if {$l eq ""} { return "" }
     dict set d R1 [dict create w $nulling_width l $l]
     return [list $d [expr {$beyond eq ""}]]
+}
+
+# Equations 8, 9 and 10: lunt_cmfb. The averaging resistor is set by its share of the output load
+# (averaging_resistor). The pair's length and gm/ID and the tail's units are searched, the diodes scaled from
+# lunt_ota's loads and trimmed for the least static error at tt, and the averaging capacitor from the crossover it
+# sets (averaging_side), against every device's headroom, the static error, the loop's margin at code 0 and
+# the supply current at every corner. The first, with the least tail, that meets the targets is taken; else, of those that meet the limits (margin
+# 45 deg, no device out of saturation, the supply and output common-mode limits), the one whose relative shortfalls against the targets sum
+# least.
+proc lunt::topology::fd_miller::step_cmfb {d corners} {
+    variable sense_lengths
+    variable sense_gm_id
+    variable sense_tail_units
+    variable drawn_most
+    set tt [lindex $corners 0]
+    set f $lunt::sizer::finger
+    set margin [expr {[target headroom_mv] * 1e-3}]
+    set pmt [target cmfb_phase_margin_deg]
+    set pml [target cmfb_limit_deg]
+    set supply_target [expr {[target supply_ma] * 1e-3}]
+    set supply_limit [expr {[target supply_limit_ma] * 1e-3}]
+    set error_target [expr {[target output_cm_mv] * 1e-3}]
+    set error_limit [expr {[target output_cm_limit_mv] * 1e-3}]
+    set ng3 [dict get $d M3 ng]
+    set k5 [dict get $d k5]
+    set cm [dict replace [dict get $d cmfb] rs [averaging_resistor $d $tt]]
+
+    # lunt_ota's point, figures, networks and supply current a corner; none depends on lunt_cmfb
+    set points {}
+    foreach c $corners {
+        set p [op $d $c]
+        set o [ota $d $c $p]
+        set p12 [op $d $c 1.2]
+        dict set points [dict get $c name] [list $p $o [network $d $c $o 0] [network $d $c $o 8] \
+            [expr {[dict get $c iref] + [dict get $p12 i5] + 2.0 * [dict get $p12 i8]}]]
+    }
+
+    set within ""
+    set fallback ""
+    foreach kt $sense_tail_units {
+        # two fingers at least, so that M4 and M5 can share a centroid
+        set diode [expr {max(2, int(round($ng3 * double($kt) / $k5)))}]
+        if {$kt > [dict get $drawn_most kt] || $diode > [dict get $drawn_most diode]} break
+        foreach ls $sense_lengths {
+            set tried {}
+            foreach gs $sense_gm_id {
+                count
+                if {[catch {density n $tt $ls 0.3 $gs} idw]} continue
+                set ng [expr {max(2, 2 * int(round($kt * [dict get $tt iref] / 2.0 / ($idw * 1e-6) / (2.0 * $f))))}]
+                if {$ng > [dict get $drawn_most sense] || $ng in $tried} continue
+                lappend tried $ng
+                set trial [dict replace $d cmfb [dict replace $cm kt $kt diode [dict create ng $diode] \
+                    pair [dict create ng $ng l $ls gm_id $gs]]]
+
+                # the diode's fingers whose cmc meets lunt_ota's at tt best: the static error's trim
+                set best ""
+                lassign [dict get $points tt] p o
+                for {set n [expr {max(2, $diode - 1)}]} {$n <= min($diode + 1, [dict get $drawn_most diode])} {incr n} {
+                    dict set trial cmfb diode ng $n
+                    if {[catch {expr {abs([dict get [cmfb_point $trial $tt $p $o] error])}} e]} continue
+                    if {$best eq "" || $e < [lindex $best 1] - 1e-12} { set best [list $n $e] }
+                }
+                if {$best eq ""} continue
+                dict set trial cmfb diode ng [lindex $best 0]
+                # worst relative shortfall of each figure against its target, and against the limits
+                set short [dict create headroom 0.0 margin 0.0 supply 0.0 error 0.0]
+                set limit 0.0
+                if {[catch {
+                    # each corner's point; the averaging capacitor from the sense node's capacitance
+                    set found {}
+                    foreach c $corners {
+                        lassign [dict get $points [dict get $c name]] p o
+                        dict set found [dict get $c name] [cmfb_point $trial $c $p $o]
+                    }
+                    set cs [averaging_side $corners $found [dict map {name v} $points { dict get [lindex $v 1] cc }]]
+                    dict set trial cmfb cs $cs
+                    foreach c $corners {
+                        lassign [dict get $points [dict get $c name]] p o net0 net8 supply
+                        set point [dict replace [dict get $found [dict get $c name]] cs [cmim $c $cs $cs]]
+                        set error [expr {abs([dict get $point error])}]
+                        dict set short error [expr {max([dict get $short error], $error / $error_target - 1.0)}]
+                        set limit [expr {max($limit, $error / $error_limit)}]
+                        dict for {name h} [dict get $point headroom] {
+                            dict set short headroom [expr {max([dict get $short headroom], ($margin - $h) / $margin)}]
+                            if {$h < 0.0} { set limit [expr {max($limit, 1.0 - $h / $margin)}] }
+                        }
+
+                        # lunt_cmfb's current hardly moves with vdd: its tail sits at vcm - VGS
+                        set total [expr {$supply + [dict get $point idd]}]
+                        dict set short supply [expr {max([dict get $short supply], $total / $supply_target - 1.0)}]
+                        set limit [expr {max($limit, $total / $supply_limit)}]
+                        if {$limit > 1.0 && $within ne ""} break
+                        # code 0, the worse code; the whole design's evaluation takes both
+                        foreach net [list $net0] {
+                            set pm [dict get [cmfb_loop $point $o $net] pm]
+                            if {$pm eq ""} { set pm -1e9 }
+                            dict set short margin [expr {max([dict get $short margin], ($pmt - $pm) / $pmt)}]
+                            set limit [expr {max($limit, 1.0 + ($pml - $pm) / $pml)}]
+                        }
+                        if {$limit > 1.0 && $within ne ""} break
+
+                        # no better than the best within the limits so far
+                        set sum [tcl::mathop::+ {*}[lmap v [dict values $short] { expr {max(0.0, $v)} }]]
+                        if {$within ne "" && $sum >= [lindex $within 1]} { set limit 1e12; break }
+                    }
+                }]} { set short {headroom 1e12}; set limit 1e12 }
+                set target [tcl::mathop::+ {*}[lmap v [dict values $short] { expr {max(0.0, $v)} }]]
+                if {$target <= 0.0} { return [list $trial 0] }
+                if {$limit <= 1.0 && ($within eq "" || $target < [lindex $within 1] - 1e-9)} { set within [list $trial $target] }
+                if {$fallback eq "" || $limit < [lindex $fallback 1] - 1e-9} { set fallback [list $trial $limit] }
+            }
+        }
+    }
+    if {$within ne ""} { return [list [lindex $within 0] 1] }
+    if {$fallback eq ""} { return "" }
+    return [list [lindex $fallback 0] 1]
+}
+
+# The averaging capacitor's side. C_s and the sense node's C_avg divide the output common mode above the doublet,
+# H = 2 C_s / (2 C_s + C_avg), and so set the loop's crossover, about H A_cmfb gm3 / (2 pi Cc). The side is the
+# largest on the grid whose divider keeps that crossover within cmc_pole_share of the pole at cmc at every corner,
+# FOUND (corner => cmfb_point) and CC (corner => Cc); the doublet then lies a decade or more under the crossover.
+proc lunt::topology::fd_miller::averaging_side {corners found cc} {
+    variable cmc_pole_share
+    set sides {}
+    for {set a 5.0} {$a <= 30.0} {set a [expr {$a + 0.5}]} { lappend sides $a }
+    set most 1e99
+    foreach c $corners {
+        set point [dict get $found [dict get $c name]]
+        set f0 [expr {[dict get $point acm] * [dict get $point gm3] / (2.0 * acos(-1) * [dict get $cc [dict get $c name]])}]
+        set h [expr {$cmc_pole_share * [dict get $point pcmc] / $f0}]
+        if {$h >= 1.0} continue
+        set most [expr {min($most, $h * [dict get $point cavg] / (2.0 * (1.0 - $h)))}]
+    }
+    set chosen [lindex $sides 0]
+    foreach a $sides {
+        set ok 1
+        foreach c $corners {
+            if {[cmim $c $a $a] > $most} { set ok 0; break }
+        }
+        if {$ok} { set chosen $a }
+    }
+    return $chosen
 }
 
 # A feedback capacitor [um, a square cmim side] that cancels code K's input pole at tt: Cf = C_in R_a / R_f.
@@ -1202,6 +1491,7 @@ proc lunt::topology::fd_miller::candidate {corners limits unit margin} {
         {cc "equation 3, Cc against the GBW target"} \
         {stage "equations 5 and 10, the second stage"} \
         {nulling "equation 6, the nulling resistor"} \
+        {cmfb "equations 8 and 10, lunt_cmfb"} \
         {switches "equation 7, the switches and feedback capacitors"} \
         {precorrect "equations 2 and 12, the pre-corrected taps"}]
     set gbw_target [expr {[target bandwidth_mhz] * 1e6 * (1.0 + [gain 8]) * $margin}]
@@ -1210,10 +1500,15 @@ proc lunt::topology::fd_miller::candidate {corners limits unit margin} {
         switch -- $name {
             ladder { set next [step_ladder $d $corners $gains] }
             switch { set next [step_switch $d $corners] }
-            pair { set budget [budget $d $corners]; set next [step_pair $d $corners $budget $gbw_target] }
+            pair {
+                set budget [budget $d $corners]
+                set next [step_pair $d $corners $budget $gbw_target]
+                if {$next ne ""} { lset next 0 [dict replace [lindex $next 0] cmfb [first_cmfb [lindex $next 0] [lindex $corners 0]]] }
+            }
             cc { set next [step_cc $d $corners $gbw_target] }
             stage { set next [step_stage $d $corners $budget] }
             nulling { set next [step_nulling $d $corners] }
+            cmfb { set next [step_cmfb $d $corners] }
             switches { set next [step_switches $d $corners] }
             precorrect { set next [step_precorrect $d $corners] }
         }
@@ -1373,7 +1668,7 @@ proc lunt::topology::fd_miller::equation_of {name} {
     dict get {input_noise "equation 1, the noise budget" gain_error "equation 12, the gain error"
         gain_step "equation 12, the gain error" bandwidth "equation 3, the GBW" loop_phase_margin "equation 7, the loop phase margin"
         supply_current "equation 9, the currents" headroom "equation 10, the headroom" output_cm_error "equation 8, lunt_cmfb"
-        cmfb_phase_margin "equation 8, lunt_cmfb" thd_bound "equation 11, the THD bound"} $name
+        cmfb_phase_margin "equation 8, lunt_cmfb" sense_slope_ratio "equation 8, lunt_cmfb" thd_bound "equation 11, the THD bound"} $name
 }
 
 # The equations of the chosen design, each with its numbers and its figure at every corner.
@@ -1414,7 +1709,7 @@ proc lunt::topology::fd_miller::log_equations {d ev corners} {
 
     say "## Equations 4 and 9: the pair, the loads and the currents" "" \
         "W = I / (ID/W at the gm/ID chosen at tt), in fingers of $f um; I_tail = k5 iref (1 + gds/ID (V_tail - VGS10)); gm = (gm/ID) I at each corner's current density." \
-        "Mirror unit M10: [dict get $d mirror fingers] finger(s) of $f um at L [dict get $d mirror l] um; tail M5 [dict get $d k5] units; sinks M8, M9 [dict get $d k8] units each; lunt_cmfb's tails [dict get $d kt] units each." \
+        "Mirror unit M10: [dict get $d mirror fingers] finger(s) of $f um at L [dict get $d mirror l] um; tail M5 [dict get $d k5] units; sinks M8, M9 [dict get $d k8] units each; lunt_cmfb's tail [dict get $d cmfb kt] units." \
         "Pair M1, M2: [dict get $d M1 ng] fingers, W [num [dict get $w M1]] um, L [dict get $d M1 l] um (gm/ID [dict get $d M1 gm_id] at tt). Loads M3, M4: [dict get $d M3 ng] fingers, L [dict get $d M3 l] um (gm/ID [dict get $d M3 gm_id] at tt)." ""
     say {*}$header
     say [figure_row $ev $corners "I1" uA 1e6 {dict get $e op i1} least]
@@ -1460,20 +1755,39 @@ proc lunt::topology::fd_miller::log_equations {d ev corners} {
     say {*}$header
     say [figure_row $ev $corners "bandwidth" MHz 1e-6 {dict get $e bandwidth} least] ""
 
-    say "## Equation 8: lunt_cmfb (its present sensing devices)" "" \
-        "T_cm(s) = A_cmfb gm3 / (s Cc) (1 + s/wz) / ((1 + s/wcmc)(1 + s/wp2)(1 + s/wp3)); A_cmfb = g / (gm7 + gds7 + 2 gds_sense)." \
-        "Its tails are [dict get $d kt] mirror units each; its diodes M7, M8 are drawn as lunt_ota's loads." ""
+    set cm [dict get $d cmfb]
+    set rs [dict get $cm rs]
+    set kt [dict get $cm kt]
+    say "## Equation 8: lunt_cmfb" "" \
+        "R1 and R2 average the outputs into the sense node avg, C1 and C2 across them; M2 (avg) and M3 (vcm) share the tail M1; the diode M4 at cmc sets lunt_ota's loads." \
+        "R_s = R_f(8) / [num [set lunt::topology::fd_miller::averaging_load]] at tt; C_s the largest side whose divider 2 C_s / (2 C_s + C_avg) keeps the crossover within [num [set lunt::topology::fd_miller::cmc_pole_share]] of the pole at cmc at every corner. The average is linear, so the sense keeps its whole slope at the thd swing (the rppd's voltage coefficient is not in the tables), and the output common mode under the tone is the static one." \
+        "Static error = (cmc_M4 - cmc_ota) / A_cmfb, A_cmfb = (gm2 / 2) / (gm4 + gds4 + gds2)." \
+        "The loop is 1 + Z(s) B(s) = 0 with Z = A_cm(s) / gm1 (lunt_ota with R_a + R_f as its common-mode load), B = H(s) A_cmfb gm3 / (1 + s C_cmc / g_cmc) - beta_cm gds5 / 2, H(s) = (1 + s R_s C_s) / (1 + s R_s (C_s + C_avg / 2)). The last term of B is lunt_ota's own common-mode loop through R_f, R_a and its tail (review finding R3): its gain at DC above 1 makes the return ratio that a probe at cmc reads negative at low frequencies, and the loop is stable while B(0) > 0." \
+        "Tail M1: $kt mirror units. Pair M2, M3: [dict get $cm pair ng] fingers of $f um, L [dict get $cm pair l] um (gm/ID [dict get $cm pair gm_id] at tt). Diodes M4, M5: [dict get $cm diode ng] fingers of lunt_ota's M3. R1, R2: rppd [dict get $rs w] um x [dict get $rs l] um, [dict get $rs b] bends. C1, C2: cmim [dict get $cm cs] x [dict get $cm cs] um." ""
     say {*}$header
     say [figure_row $ev $corners "tail current" uA 1e6 {dict get $e cmfb it}]
+    say [figure_row $ev $corners "R_s" kohm 1e-3 {dict get $e cmfb rs}]
+    say [figure_row $ev $corners "C_s" fF 1e15 {dict get $e cmfb cs}]
+    say [figure_row $ev $corners "C_avg" fF 1e15 {dict get $e cmfb cavg} greatest]
+    say [figure_row $ev $corners "A_cmfb" V/V 1.0 {dict get $e cmfb acm} least]
+    say [figure_row $ev $corners "pole at cmc" MHz 1e-6 {dict get $e cmfb pcmc} least]
+    say [figure_row $ev $corners "sense slope at the swing / at balance" - 1.0 {dict get $e cmfb slope_ratio} least]
     say [figure_row $ev $corners "static output common-mode error" mV 1e3 {dict get $e cmfb error} largest_size]
-    say [figure_row $ev $corners "loop crossover" MHz 1e-6 {dict get $e cmfb ugf}]
-    say [figure_row $ev $corners "loop phase margin" deg 1.0 {dict get $e cmfb pm} least] ""
+    say [figure_row $ev $corners "output common mode under the tone" V 1.0 {dict get $e cmfb vocm_tone}]
+    foreach {key code} {cmfb 8 cmfb0 0} {
+        say [figure_row $ev $corners "lunt_ota's own loop at DC, code $code" V/V 1.0 "dict get \$e $key internal_dc" greatest]
+        say [figure_row $ev $corners "B(0) over that loop's term, code $code" - 1.0 "dict get \$e $key ratio" least]
+        say [figure_row $ev $corners "return ratio at cmc, 10 kHz, code $code" - 1.0 "dict get \$e $key return_ratio"]
+        say [figure_row $ev $corners "loop crossover, code $code" MHz 1e-6 "dict get \$e $key ugf"]
+        say [figure_row $ev $corners "loop phase margin, code $code" deg 1.0 "dict get \$e $key pm" least]
+    }
+    say ""
 
     say "## Equation 10: headroom, VDS - Vdsat" "" {*}$header
     foreach name {M1 M3 M5 M6 M8 M10} {
         say [figure_row $ev $corners "lunt_ota $name" mV 1e3 "dict get \$e op headroom $name" least]
     }
-    foreach name {tail sense diode} {
+    foreach name {tail pair diode} {
         say [figure_row $ev $corners "lunt_cmfb $name" mV 1e3 "dict get \$e cmfb headroom $name" least]
     }
     say ""
@@ -1492,7 +1806,6 @@ proc lunt::topology::fd_miller::log_equations {d ev corners} {
 
 # The sizes file of design D: lunt_ota, lunt_cmfb and the ladder's design values.
 proc lunt::topology::fd_miller::sizes_json {sheet d ev rows} {
-    variable sense_device
     set f $lunt::sizer::finger
     set w [widths $d]
     set lm [dict get $d mirror l]
@@ -1516,19 +1829,34 @@ proc lunt::topology::fd_miller::sizes_json {sheet d ev rows} {
         C2 [list object [list model {string cap_cmim} plus {string outn} minus {string z2} w [list number [dict get $d cc]] l [list number [dict get $d cc]] m {int 1} role {string "Miller capacitor, outn side"}]] \
         R1 [list object [list model {string rppd} p {string x1} n {string z1} w [list number [dict get $d R1 w]] l [list number [dict get $d R1 l]] b {int 0} m {int 1} role {string "nulling resistor, outp side"}]] \
         R2 [list object [list model {string rppd} p {string x2} n {string z2} w [list number [dict get $d R1 w]] l [list number [dict get $d R1 l]] b {int 0} m {int 1} role {string "nulling resistor, outn side"}]]]
-    set kt [dict get $d kt]
-    set sw [dict get $sense_device w]
-    set sl [dict get $sense_device l]
-    set sn [dict get $sense_device ng]
+    set cm [dict get $d cmfb]
+    set kt [dict get $cm kt]
+    set ws [expr {[dict get $cm pair ng] * $f}]
+    set ls [dict get $cm pair l]
+    set ns [dict get $cm pair ng]
+    set nd [dict get $cm diode ng]
+    set rs [dict get $cm rs]
+    set cs [dict get $cm cs]
+    set rppd {{p n role} {
+        upvar 1 rs rs
+        list object [list model {string rppd} p [list string $p] n [list string $n] w [list number [dict get $rs w]] \
+            l [list number [dict get $rs l]] b [list int [dict get $rs b]] m {int 1} role [list string $role]]
+    }}
+    set cmim {{minus role} {
+        upvar 1 cs cs
+        list object [list model {string cap_cmim} plus {string avg} minus [list string $minus] w [list number $cs] \
+            l [list number $cs] m {int 1} role [list string $role]]
+    }}
     set cmfb [list \
-        M1 [apply $mos sg13_lv_nmos t1 iref vss vss [expr {$kt * $wu}] $lm [expr {$kt * [dict get $d mirror fingers]}] "tail of the outp sense pair, $kt mirror units of lunt_ota's M10"] \
-        M2 [apply $mos sg13_lv_nmos t2 iref vss vss [expr {$kt * $wu}] $lm [expr {$kt * [dict get $d mirror fingers]}] "tail of the outn sense pair, $kt mirror units of lunt_ota's M10"] \
-        M3 [apply $mos sg13_lv_nmos cmc outp t1 vss $sw $sl $sn "senses outp"] \
-        M4 [apply $mos sg13_lv_nmos nd vcm t1 vss $sw $sl $sn "reference vcm against outp"] \
-        M5 [apply $mos sg13_lv_nmos cmc outn t2 vss $sw $sl $sn "senses outn"] \
-        M6 [apply $mos sg13_lv_nmos nd vcm t2 vss $sw $sl $sn "reference vcm against outn"] \
-        M7 [apply $mos sg13_lv_pmos cmc cmc vdd vdd [dict get $w M3] [dict get $d M3 l] [dict get $d M3 ng] "diode at cmc; lunt_ota's M3 and M4 mirror it 1:1"] \
-        M8 [apply $mos sg13_lv_pmos nd nd vdd vdd [dict get $w M3] [dict get $d M3 l] [dict get $d M3 ng] "diode load of the reference side"]]
+        M1 [apply $mos sg13_lv_nmos tail iref vss vss [expr {$kt * $wu}] $lm [expr {$kt * [dict get $d mirror fingers]}] "tail, $kt mirror units of lunt_ota's M10"] \
+        M2 [apply $mos sg13_lv_nmos cmc avg tail vss $ws $ls $ns "senses the outputs' average"] \
+        M3 [apply $mos sg13_lv_nmos nd vcm tail vss $ws $ls $ns "reference, vcm"] \
+        M4 [apply $mos sg13_lv_pmos cmc cmc vdd vdd [expr {$nd * $f}] [dict get $d M3 l] $nd "diode at cmc, $nd fingers of lunt_ota's M3"] \
+        M5 [apply $mos sg13_lv_pmos nd nd vdd vdd [expr {$nd * $f}] [dict get $d M3 l] $nd "diode of the reference side"] \
+        R1 [apply $rppd outp avg "averaging resistor, outp side"] \
+        R2 [apply $rppd outn avg "averaging resistor, outn side"] \
+        C1 [apply $cmim outp "averaging capacitor, outp side"] \
+        C2 [apply $cmim outn "averaging capacitor, outn side"]]
     set taps {}
     set switches {}
     set caps {}
@@ -1552,6 +1880,12 @@ proc lunt::topology::fd_miller::sizes_json {sheet d ev rows} {
             predicted [list number $value] target [list number $target] limit [expr {$limit eq "" ? {string none} : [list number $limit]}] \
             target_met [list int $met_t] limit_met [list int $met_l]]]
     }
+    # the figures that benches/cm_tone.tcl sets beside its runs
+    set predictions {}
+    dict for {corner e} $ev {
+        lappend predictions $corner [list object [list vocm_tone_v [list number [dict get $e cmfb vocm_tone]] \
+            sense_slope_ratio [list number [dict get $e cmfb slope_ratio]] thd_bound_dbc [list number [dict get $e thd_db]]]]
+    }
     set top [list \
         about {string "Device sizes of lunt_vga's cells, written by lunt size (lunt/sizer.tcl, lunt/topology/fd_miller.tcl); do not edit. Lengths and widths in um; w is the total width of all ng fingers."} \
         kit {string ihp-sg13g2} \
@@ -1560,6 +1894,7 @@ proc lunt::topology::fd_miller::sizes_json {sheet d ev rows} {
             lunt_ota [list object [list ports {array {{string inp} {string inn} {string outp} {string outn} {string cmc} {string iref} {string vdd} {string vss}}} devices [list object $ota]]] \
             lunt_cmfb [list object [list ports {array {{string outp} {string outn} {string vcm} {string cmc} {string iref} {string vdd} {string vss}}} devices [list object $cmfb]]]]] \
         ladder [list object $ladder] \
+        predictions [list object $predictions] \
         verdicts [list array $verdicts]]
     return [json [list object $top]]
 }
@@ -1576,12 +1911,23 @@ proc lunt::topology::fd_miller::from_sizes {sizes ra rf} {
         mirror [dict create l [dict get $ota M10 l] fingers [dict get $ota M10 ng] w $unit] \
         k5 [expr {round([dict get $ota M5 w] / $unit)}] \
         k8 [expr {round([dict get $ota M8 w] / $unit)}] \
-        kt [expr {round([dict get $cmfb M1 w] / $unit)}] \
         cc [dict get $ota C1 w] \
         R1 [dict create w [dict get $ota R1 w] l [dict get $ota R1 l]] \
         ladder [dict create ideal [list $ra $rf]]]
     foreach name {M1 M3 M6} {
         dict set d $name [dict create w [dict get $ota $name w] l [dict get $ota $name l] ng [dict get $ota $name ng]]
+    }
+
+    # lunt_cmfb: the resistive average, or the hand-sized cells' differential-difference sense
+    set kt [expr {round([dict get $cmfb M1 w] / $unit)}]
+    if {[dict exists $cmfb R1]} {
+        set f $lunt::sizer::finger
+        dict set d cmfb [dict create kind average kt $kt \
+            pair [dict create ng [expr {[dict get $cmfb M2 w] / $f}] l [dict get $cmfb M2 l]] \
+            diode [dict create ng [expr {[dict get $cmfb M4 w] / $f}]] \
+            rs [dict create w [dict get $cmfb R1 w] l [dict get $cmfb R1 l] b [dict get $cmfb R1 b]] cs [dict get $cmfb C1 w]]
+    } else {
+        dict set d cmfb [dict create kind dda kt $kt w [dict get $cmfb M3 w] l [dict get $cmfb M3 l]]
     }
     foreach k {0 1 2 3 4 5 6 7 8} {
         dict set d cf $k 0
@@ -1626,7 +1972,7 @@ proc lunt::topology::fd_miller::bench_figures {d c} {
     set h [cabs [closed_loop $o $net $frequency]]
     set g [expr {[dict get $net rf] / [dict get $net ra]}]
     set resistors [expr {2.0 * [four_kt $c] * [dict get $net ra] * (1.0 + 1.0 / $g)}]
-    set cm [cmfb $d $c $p $o]
+    set cm [cmfb_point $d $c $p $o]
     return [dict create a0 [dict get $o a0] gbw [unity $o] bw [bandwidth $o $net] \
         gain_error_db [expr {20.0 * log10($h / $g)}] pm $pm ugf $fc \
         noise [expr {sqrt($resistors + [dict get $o noise])}] \

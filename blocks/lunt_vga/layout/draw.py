@@ -138,6 +138,10 @@ class Drawer:
     def place(self, cell, x, y):
         self.top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(0, False, um(x), um(y))))
 
+    def place_by(self, cell, trans):
+        """An instance placed by a pya.DTrans in um, which may rotate or mirror it."""
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+
     def shapes_of(self, cell, layer):
         """Merged boxes (in um) of one layer of a cell, sorted by x then y."""
         region = pya.Region(cell.begin_shapes_rec(self.layer(layer))).merged()
@@ -426,11 +430,12 @@ class Row:
                 gx = seg.gate_x(k)
                 d.box("Cont", gx - 0.08, y_dev - 0.63, gx + 0.08, y_dev - 0.47)
             bar0, bar1 = c0 - 0.10, c1 + 0.10
-            end = None
-            if i == 0 and seg.strips[0] == net:
-                end = 0
-            elif j == seg.nf - 1 and seg.strips[-1] == net:
-                end = seg.nf
+            # of two end strips on the run's net, the one away from the axis, so that both halves mirror
+            ends = [k for k, held in ((0, i == 0 and seg.strips[0] == net),
+                                      (seg.nf, j == seg.nf - 1 and seg.strips[-1] == net)) if held]
+            if seg.x + seg.width / 2 > 1e-6:
+                ends.reverse()
+            end = ends[0] if ends else None
             if end is not None:
                 # the run's own net ends the segment: a Metal1 tie from the bar up into that end strip
                 sx = seg.strip_x(end)
@@ -531,7 +536,7 @@ def pair_offsets(seg, swap):
 
 
 def mirror_row(name, kind, fw, groups, gate_tracks, sd_tracks, swap, supply, nets, centre=None, island=None,
-               asymmetric=()):
+               asymmetric=(), axis_gap=None):
     """A row whose right half is the mirror image of its left half, nets and devices swapped by SWAP.
 
     groups: from the axis outward, each (l, source, units) or (l, source, units, finger width) with units from
@@ -539,8 +544,9 @@ def mirror_row(name, kind, fw, groups, gate_tracks, sd_tracks, swap, supply, net
     a one-finger unit only as the outermost. The innermost group meets the axis in one of three ways: around a
     centre unit (device, 2) of a self-symmetric device in one diffusion; around an island segment set apart by
     gaps; or, without either, in one diffusion through its source strip when that is no pair net and no pair
-    via comes within X_PAIR of the axis, else split by the narrowest gap that keeps them out. The outer end
-    of every group gets a dummy, and so does the inner end of every group but the innermost.
+    via comes within X_PAIR of the axis, else split by the narrowest gap that keeps them out. An AXIS_GAP
+    always splits the last case, by that gap or the narrowest allowed if wider. The outer end of every group
+    gets a dummy, and so does the inner end of every group but the innermost.
     """
     left = []       # segments of the left half, left to right
     for n, group in enumerate(reversed(groups)):
@@ -567,13 +573,14 @@ def mirror_row(name, kind, fw, groups, gate_tracks, sd_tracks, swap, supply, net
         gaps = gaps_left + [gap, gap] + gaps_left[::-1]
         return Row(name, segments, gaps, gate_tracks, sd_tracks, swap, supply, asymmetric)
     source = inner_seg.strips[-1]
-    if not is_pair(source, swap) and reach - 0.15 >= X_PAIR - 1e-9:      # the source strip on the axis
+    # the source strip on the axis
+    if axis_gap is None and not is_pair(source, swap) and reach - 0.15 >= X_PAIR - 1e-9:
         merged = Segment(kind, inner_seg.l, inner_seg.fw, inner_seg.strips + right[0].strips[1:],
                          inner_seg.gates + right[0].gates, inner_seg.devices + right[0].devices)
         segments = left[:-1] + [merged] + right[1:]
         gaps = gaps_left + gaps_left[::-1]
         return Row(name, segments, gaps, gate_tracks, sd_tracks, swap, supply, asymmetric)
-    gap = max(SEG_GAP, 2 * (X_PAIR - reach))
+    gap = max(SEG_GAP, 2 * (X_PAIR - reach), axis_gap or 0.0)
     segments = left + right
     gaps = gaps_left + [gap] + gaps_left[::-1]
     return Row(name, segments, gaps, gate_tracks, sd_tracks, swap, supply, asymmetric)
@@ -660,14 +667,14 @@ def label_slots(build, slots, a, b, nets, swap):
 Y_FIRST = 0.9      # lowest gate track above the guard ring's inner edge
 
 
-def row_spans(rows, y=Y_FIRST):
+def row_spans(rows, y=Y_FIRST, gap=1.0):
     """(row, bottom, top) of each row as Block.place_rows stacks them, before anything is drawn."""
     spans = []
     for row in rows:
         tap = row.tap_of(y)
         if row.kind == "nmos":
             spans.append((row, y - 0.3, tap + Block.RING))
-            y = tap + Block.RING + 1.0
+            y = tap + Block.RING + gap
         else:
             spans.append((row, y - 0.3, tap + 1.6))
             y = tap + 2.0
@@ -692,7 +699,8 @@ class Block:
         self.ptaps = [self.GB - self.RING / 2]    # centre heights of vss Metal1 bars across the ring
         self.column_y = {}
 
-    def place_rows(self, y=Y_FIRST):
+    def place_rows(self, y=Y_FIRST, gap=1.0):
+        """Places the rows bottom up; gap runs from an NMOS row's tap strip to the next row's lowest track."""
         d = self.d
         previous = None
         for row in self.rows:
@@ -700,7 +708,7 @@ class Block:
             half = row.width / 2
             if row.kind == "nmos":
                 self.vss_strip(tap_y0)
-                y = tap_y0 + self.RING + 1.0
+                y = tap_y0 + self.RING + gap
             else:
                 d.place(d.pcell("ntap1", w=fmt(row.width + 0.6), l=fmt(1.0)), -half - 0.3, tap_y0)
                 bottom = row.y_dev - 0.6 if previous != "pmos" else self.nwell_top - 0.1

@@ -26,6 +26,9 @@ TOPOLOGY = {
 }
 COLUMNS = ["x1", "outp", "inp", "vss", "tail", "iref", "cmc"]     # Metal3 columns left of the axis, inside out
 COLUMN_X0 = 1.3                                                    # the first one's distance from the axis
+# From the ring or an NMOS row's tap strip to the next row's lowest track: 0.3 um keeps that track's Metal2
+# 0.34 um from the pads of the vss columns' vias on the strip.
+ROW_GAP = 0.3
 SWAP = {"outp": "outn", "outn": "outp", "x1": "x2", "x2": "x1", "inp": "inn", "inn": "inp", "z1": "z2", "z2": "z1",
         "M1": "M2", "M2": "M1", "M3": "M4", "M4": "M3", "M6": "M7", "M7": "M6", "M8": "M9", "M9": "M8"}
 
@@ -197,16 +200,19 @@ def band_plan(s, plan, rows, y):
         y_z = g["y_r"] + rl + 0.28
         g["y_zc"] = y_z
     else:
-        # C1's MIM edge facing the axis at -inner, clear of the rows beside it; the height that costs least
-        spans = draw.row_spans(rows)
-        top_rows = spans[-1][2] + 0.4
+        # C1's MIM edge facing the axis at -inner, clear of the rows beside it; the height that costs least.
+        # An NMOS row's tap strip is vss across the ring, so a plate may lie over it.
+        stacked = draw.row_spans(rows, ROW_GAP, ROW_GAP)
+        spans = [(r, b, t - (draw.Block.RING if r.kind == "nmos" else 0.0)) for r, b, t in stacked]
+        top_rows = stacked[-1][2] + 0.4
+        ring_half = max(r.width / 2 for r, _, _ in spans) + 1.2 + draw.Block.RING
         floor = max(hr + C_GAP, COLUMN_X0 + PITCH * (len(COLUMNS) - 1) + 2.1)    # the resistors and the columns
         best = None
-        for cap_y in [1.0] + [b for _, b, _ in spans]:
+        for cap_y in sorted({1.0} | {b for _, b, _ in spans} | {t + 0.6 for _, _, t in spans}):
             beside = [r.width / 2 + 0.6 for r, b, t in spans if t > cap_y - 0.6 and b < cap_y + cw + 0.6]
             inner = max([floor] + [h + 1.6 for h in beside])
-            top = max(cap_y + cw + 0.6, top_rows + 1.2 + rl + 0.61)
-            area = (inner + cw + 0.6) * top
+            top = max(cap_y + cw + 0.6, top_rows + 1.2 + rl + 0.61 + 1.0 + draw.Block.RING)
+            area = max(inner + cw + 0.6, ring_half) * top
             if best is None or area < best[0] - 1e-9:
                 best = (area, cap_y, inner)
         _, g["cap_y"], inner = best
@@ -217,8 +223,9 @@ def band_plan(s, plan, rows, y):
         g["inside"] = (-inner - 2.0, g["y_o"])
         g["x_z"] = -(inner - 1.2)
         g["y_zc"] = g["cap_y"] + 1.6 + 0.75 * (cw - 3.2)
+    # The guard ring's outer edges run under the plates' edges where the plates reach further than the rows.
     g["half"] = -g["cap_x"] + 0.6
-    g["top"] = max(g["cap_y"] + cw + 0.6, g["y_r"] + rl + 0.61)
+    g["ring"] = max(g["y_r"] + rl + 0.61 + 1.0, g["cap_y"] + cw + 0.6 - draw.Block.RING)
     return g
 
 
@@ -302,12 +309,12 @@ def layout(s, plan, target):
     rows += choose(lambda n: pmos_rows(s, n), (2, 4, 6, 8), target)
     columns = [(net, -(COLUMN_X0 + i * PITCH)) for i, net in enumerate(COLUMNS)]
     half = band_half_width(s) if plan == "top" else band_plan(s, plan, rows, 0.0)["half"]
-    block = draw.Block(d, rows, columns, SWAP, half_width=half)
-    y = block.place_rows()
+    block = draw.Block(d, rows, columns, SWAP, half_width=max(resistor_half(s) + 0.6, half - draw.Block.RING - 0.6))
+    y = block.place_rows(ROW_GAP, ROW_GAP)
     block.draw_columns()
     g = band_plan(s, plan, rows, y)
     draw_band(d, block, s, g)
-    block.ring(g["top"] + 1.0)
+    block.ring(g["ring"])
     for net in ("inp", "iref", "cmc"):
         block.label_column(net)
     block.label_column("inn", "R")

@@ -78,23 +78,23 @@ C {devices/ipin.sym} -200 -150 0 0 {name=p6 lab=iref}
 C {devices/iopin.sym} -220 -120 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -220 -90 0 0 {name=p8 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 -150 0 0 {name=M1
-l=2u
-w=320u
-ng=64
+l=1.5u
+w=340u
+ng=68
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 -150 0 1 {name=M2
-l=2u
-w=320u
-ng=64
+l=1.5u
+w=340u
+ng=68
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 -300 0 1 {name=M3
-l=1u
+l=0.7u
 w=50u
 ng=10
 m=1
@@ -102,7 +102,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 -300 0 0 {name=M4
-l=1u
+l=0.7u
 w=50u
 ng=10
 m=1
@@ -110,47 +110,47 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 -30 0 0 {name=M5
-l=1u
-w=120u
-ng=24
+l=0.7u
+w=160u
+ng=32
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -300 0 1 {name=M6
 l=0.2u
-w=90u
-ng=18
+w=100u
+ng=20
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 920 -300 0 0 {name=M7
 l=0.2u
-w=90u
-ng=18
+w=100u
+ng=20
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 60 0 0 {name=M8
-l=1u
-w=110u
-ng=22
+l=0.7u
+w=130u
+ng=26
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 60 0 1 {name=M9
-l=1u
-w=110u
-ng=22
+l=0.7u
+w=130u
+ng=26
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 60 0 0 {name=M10
-l=1u
+l=0.7u
 w=5u
 ng=1
 m=1
@@ -177,15 +177,15 @@ m=1
 }
 C {sg13g2_pr/cap_cmim.sym} 320 -70 2 0 {name=C1
 model=cap_cmim
-w=42.5u
-l=42.5u
+w=44.5u
+l=44.5u
 m=1
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 840 -70 2 0 {name=C2
 model=cap_cmim
-w=42.5u
-l=42.5u
+w=44.5u
+l=44.5u
 m=1
 spiceprefix=X
 }

@@ -353,8 +353,10 @@ lunt_cmfb's figures (section 15) are not in that file.
 
 ## 15. lunt_cmfb
 
-lunt_cmfb (cells.lunt_cmfb in blocks/lunt_vga/hand-sizes.json; template lunt/topology/fd_miller/lunt_cmfb.sch)
-is a differential-difference sense amplifier. M1 and M2 are NMOS tails of 4 mirror units of lunt_ota's
+lunt_cmfb (cells.lunt_cmfb in blocks/lunt_vga/hand-sizes.json) was a differential-difference sense amplifier
+in this hand calculation. Its linear range proved too small (section 15.2), and the template
+lunt/topology/fd_miller/lunt_cmfb.sch now draws a resistive average of the outputs into one pair, sized by
+lunt size (sizing log, equation 8). This section keeps the earlier topology. M1 and M2 are NMOS tails of 4 mirror units of lunt_ota's
 M10 each, on the iref line; lunt_cmfb has no diode of its own. M3 (gate outp) and M4 (gate vcm) share
 tail t1; M5 (gate outn) and M6 (gate vcm) share tail t2. The drains of M3 and M5 go into the PMOS diode
 M7 at cmc, those of M4 and M6 into the PMOS diode M8 at nd. lunt_ota's loads M3 and M4 mirror M7 1:1.
