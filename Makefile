@@ -9,7 +9,7 @@ SIZES := build/lunt_vga/sizes.json
 DATASHEET := blocks/lunt_vga/datasheet.yaml
 CELLS := lunt_ota lunt_cmfb
 
-.PHONY: all datasheet tables size schematic netlist layout extract rules copies test clean
+.PHONY: all datasheet tables size schematic netlist layout extract rules copies check test clean
 all: datasheet tables size netlist layout extract
 
 # The datasheet must equal the locked limits before anything is sized from it.
@@ -57,6 +57,10 @@ rules: layout
 copies: schematic size
 	cp build/lunt_vga/xschem/*.sch build/lunt_vga/xschem/*.sym blocks/lunt_vga/xschem/
 	cp build/lunt_vga/sizes.json build/lunt_vga/sizing-log.md blocks/lunt_vga/
+
+# lunt check on both netlists, through signoff sim: the sizer's figures against simulation, report build/check/check.md.
+check: all
+	bin/lunt check $(SIZES) build/check
 
 test: all
 	tclsh tests/all.tcl

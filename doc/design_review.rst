@@ -270,9 +270,10 @@ Review of the first cells
      - tests/ota_op.test compares the extracted OTA with device points that were themselves simulated, so every
        ratio is 1.0000.
      - medium
-     - The test says it compares two simulations. The check of predictions made from equations is open
-       (lunt:part:check).
-     - Open.
+     - The test is renamed tests/ota_op_two_simulations.test and says that it compares two simulations. lunt check
+       compares the sizer's equations with simulation: GBW, input noise, the supply currents and every device's
+       current at three corners, on the schematic and the extracted netlists.
+     - tests/check.test; blocks/lunt_vga/check.md.
    * - C22
      - README named tests/faults/, which did not exist.
      - low

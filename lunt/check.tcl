@@ -476,3 +476,251 @@ proc lunt::check::loops_agree {first second {pm_tolerance 3.0} {ratio_tolerance 
     set ok [expr {$pm_gap <= $pm_tolerance && $ugf_gap <= $ratio_tolerance && $gain_gap <= $ratio_tolerance}]
     return [dict create result [expr {$ok ? "pass" : "fail"}] reason [join $parts ", "]]
 }
+
+# ---- lunt check: the sizer's predictions against signoff sim at three corners -------------------------------
+
+namespace eval lunt::check {
+    # the limit and the frequency of the gain-bandwidth product
+    variable check_tolerance 0.15
+    variable check_frequency 3e6
+    variable check_config signoff/vga.toml
+    variable root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
+}
+
+# The corners of a sizing log: tt, the binding corner of the input noise and that of the GBW. Where the two are one
+# corner, the third is the corner of the greatest GBW, the other end of its spread.
+proc lunt::check::log_corners {text} {
+    set rows {}
+    foreach l [split $text \n] {
+        foreach {key pattern} {noise {^\| input noise \(nV/rtHz\) \|} gbw {^\| GBW \(MHz\) \|}} {
+            if {[regexp $pattern $l]} {
+                if {[dict exists $rows $key]} { error "the sizing log has two rows of $key" }
+                dict set rows $key [lmap cell [lrange [split $l |] 2 end-1] { string trim $cell }]
+            }
+        }
+        if {[regexp {^\| figure \| tt \|} $l] && ![info exists names]} {
+            set names [lmap cell [lrange [split $l |] 2 end-2] { string trim $cell }]
+        }
+    }
+    if {![info exists names]} { error "the sizing log has no corner table" }
+    foreach key {noise gbw} {
+        if {![dict exists $rows $key]} { error "the sizing log has no row of the [expr {$key eq "gbw" ? "GBW" : "input noise"}]" }
+        if {[llength [dict get $rows $key]] != [llength $names] + 1} { error "the sizing log's $key row does not have one figure a corner" }
+    }
+    set noise [lindex [dict get $rows noise] end]
+    set gbw [lindex [dict get $rows gbw] end]
+    foreach corner [list $noise $gbw] {
+        if {$corner ni $names} { error "the sizing log names '$corner' as binding, which is no corner of its table" }
+    }
+    set corners [list tt]
+    foreach corner [list $noise $gbw] { if {$corner ni $corners} { lappend corners $corner } }
+    if {[llength $corners] < 3} {
+        set best ""
+        foreach corner $names value [lrange [dict get $rows gbw] 0 end-1] {
+            set v [Number $value err]
+            if {$err ne ""} { error "the sizing log's GBW at $corner: $err" }
+            if {$corner ni $corners && ($best eq "" || $v > [lindex $best 1])} { set best [list $corner $v] }
+        }
+        if {$best ne ""} { lappend corners [lindex $best 0] }
+    }
+    return $corners
+}
+
+# The sizer's figures for lunt check's benches at each of CORNERS (dicts of lunt::sizer::read_corners), with the
+# ideal code-8 resistors RA and RF: a dict corner -> figure -> value, in the units the benches print.
+proc lunt::check::predict {sizes corners ra rf} {
+    variable check_frequency
+    set d [lunt::topology::fd_miller::from_written $sizes $ra $rf 0.0]
+    set result {}
+    foreach c $corners {
+        set p [lunt::topology::fd_miller::op $d $c]
+        set o [lunt::topology::fd_miller::ota $d $c $p]
+        set net [lunt::topology::fd_miller::network $d $c $o 8]
+        set ol [lunt::topology::fd_miller::loaded $o $net]
+        set bench [lunt::topology::fd_miller::bench_figures $d $c]
+        set cm [lunt::topology::fd_miller::cmfb_point $d $c $p $o]
+        set i1 [expr {1e6 * [dict get $p i1]}]
+        set i5 [expr {1e6 * [dict get $p i5]}]
+        set i8 [expr {1e6 * [dict get $p i8]}]
+        set it [expr {1e6 * [dict get $cm it]}]
+        set iref [expr {1e6 * [dict get $c iref]}]
+        set figures [dict create \
+            gbw_mhz [expr {[lunt::sizer::cabs [lunt::topology::fd_miller::open_loop $ol $check_frequency]] * $check_frequency / 1e6}] \
+            vn_in_nv [expr {1e9 * [dict get $bench noise]}] \
+            idd_total_ua [expr {$iref + $i5 + 2.0 * $i8 + $it}] idd_ota_ua [expr {$i5 + 2.0 * $i8}] idd_cmfb_ua $it \
+            ota_m1_ua $i1 ota_m2_ua $i1 ota_m3_ua $i1 ota_m4_ua $i1 ota_m5_ua $i5 ota_m6_ua $i8 ota_m7_ua $i8 \
+            ota_m8_ua $i8 ota_m9_ua $i8 ota_m10_ua $iref \
+            cmfb_m1_ua $it cmfb_m2_ua [expr {$it / 2.0}] cmfb_m3_ua [expr {$it / 2.0}] cmfb_m4_ua [expr {$it / 2.0}] \
+            cmfb_m5_ua [expr {$it / 2.0}]]
+        dict set result [dict get $c name] [dict map {name v} $figures { format %.6g $v }]
+    }
+    return $result
+}
+
+# The "name = value" lines of a run's log. A name printed twice, a value that does not read as a number (nan, inf
+# among them) and a log without any such line are errors.
+proc lunt::check::run_values {text} {
+    set values {}
+    foreach l [split $text \n] {
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s+=\s+(\S+)\s*$} $l -> name value]} continue
+        if {[dict exists $values $name]} { error "$name printed twice ([dict get $values $name] and $value)" }
+        set v [Number $value err]
+        if {$err ne ""} { error "$name: $err" }
+        dict set values $name $v
+    }
+    if {![dict size $values]} { error "the run printed no value" }
+    return $values
+}
+
+# One run of BENCH at CORNER through signoff sim (CONFIG, from the project's root ROOT), on the schematic netlists
+# when SCHEMATIC is 1, with the parameters AT (a dict): the values its log prints, or an error naming the corner.
+proc lunt::check::sim {root config bench corner schematic at} {
+    set command [list signoff sim $config $bench --corner $corner]
+    if {$schematic} { lappend command --schematic }
+    dict for {k v} $at { lappend command --at $k=$v }
+    set failed [catch {exec -ignorestderr {*}$command << "" 2>@1} output]
+    if {![regexp -line {runs in (\S+)\s*$} $output -> folder]} {
+        error "$bench at $corner: signoff sim ran no deck: [string trim [lindex [split [string trim $output] \n] end]]"
+    }
+    set logs [glob -nocomplain -directory [file join $root $folder $bench] "${corner}_*/run.log"]
+    if {[llength $logs] != 1} { error "$bench at $corner: [llength $logs] run logs in $folder" }
+    if {[regexp -line "^$bench $corner \[^:\]*: (ngspice: .*|the measure .*)$" $output -> reason]} {
+        error "$bench at $corner: $reason"
+    }
+    if {$failed} { error "$bench at $corner: signoff sim failed: [string trim [lindex [split [string trim $output] \n] end]]" }
+    set f [open [lindex $logs 0]]; set text [read $f]; close $f
+    if {[regexp -line {^.*(iteration limit|singular matrix|simulation\(s\) aborted|Timestep too small).*$} $text line]} {
+        error "$bench at $corner: ngspice did not converge: [string trim $line]"
+    }
+    if {[catch {run_values $text} values]} { error "$bench at $corner: $values" }
+    return $values
+}
+
+# The comparison lines of PREDICTED (corner -> figure -> value) against SIMULATED (netlist -> corner -> values, or
+# an error message in place of the values): a list of dicts as compare returns, each with its netlist.
+proc lunt::check::judge {predicted simulated} {
+    variable check_tolerance
+    set lines {}
+    dict for {netlist runs} $simulated {
+        dict for {corner values} $runs {
+            if {![dict exists $predicted $corner]} { error "no prediction at $corner" }
+            # a failed run stands as a list of its one message
+            set error [expr {[llength $values] == 1 ? [lindex $values 0] : ""}]
+            dict for {name p} [dict get $predicted $corner] {
+                if {$netlist eq "extracted" && [string match *_m*_ua $name]} continue
+                if {$error ne ""} {
+                    set r [dict create name $name corner $corner predicted $p simulated - ratio - result fail reason $error]
+                } elseif {![dict exists $values $name]} {
+                    set r [dict create name $name corner $corner predicted $p simulated - ratio - result fail \
+                        reason "not printed by the run"]
+                } else {
+                    set r [compare $name $corner $p [dict get $values $name] $check_tolerance]
+                }
+                dict set r netlist $netlist
+                lappend lines $r
+            }
+        }
+    }
+    return $lines
+}
+
+# The report of LINES (judge) as Markdown, with the command that made it and the commit it was made at.
+proc lunt::check::report {lines command commit corners ra rf} {
+    set out [list "<!-- written by lunt check; do not edit -->" "# lunt check: the sizer's predictions against simulation" "" \
+        "Command: $command" "" "Commit: $commit" "" \
+        "lunt_ota and lunt_cmfb at code 8 with ideal resistors of the taps' resistance at tt (R_a [format %.1f $ra] ohm, R_f [format %.1f $rf] ohm), through signoff sim at [join $corners {, }] (tt, the sizing log's binding corners of the input noise and of the GBW, and where those are one corner the corner of the greatest GBW). The GBW is |A| f at 3 MHz, A read at lunt_ota's pins; the noise is input-referred at 100 kHz. Device currents are read on the schematic netlists only, since an extracted netlist does not keep the device names; the extracted netlists give the cells' supply currents. The limit is 15 %." "" \
+        "| figure | corner | netlist | predicted | simulated | ratio | result |" "|---|---|---|---|---|---|---|"]
+    foreach r $lines {
+        set p [dict get $r predicted]
+        set s [dict get $r simulated]
+        lappend out "| [dict get $r name] | [dict get $r corner] | [dict get $r netlist] | [expr {[string is double -strict $p] ? [format %.4g $p] : $p}] | [expr {[string is double -strict $s] ? [format %.4g $s] : $s}] | [dict get $r ratio] | [dict get $r result] |"
+    }
+    set failed [llength [lsearch -all -exact [lmap r $lines { dict get $r result }] fail]]
+    lappend out "" "[expr {[llength $lines] - $failed}] of [llength $lines] figures within 15 %."
+    return [join $out \n]\n
+}
+
+# lunt check SIZES OUTDIR ?--tables DIR? ?--netlists extracted|schematic|both?
+proc lunt::check::check_command {args} {
+    variable check_config
+    variable root
+    set usage "usage: lunt check SIZES OUTDIR ?--tables DIR? ?--netlists extracted|schematic|both?"
+    set tables [file join $root build tables]
+    set which both
+    set rest {}
+    for {set i 0} {$i < [llength $args]} {incr i} {
+        set a [lindex $args $i]
+        switch -- $a {
+            --tables { incr i; if {$i >= [llength $args]} { Fail $usage }; set tables [lindex $args $i] }
+            --netlists {
+                incr i
+                if {$i >= [llength $args] || [lindex $args $i] ni {extracted schematic both}} { Fail $usage }
+                set which [lindex $args $i]
+            }
+            default { if {[string match -* $a]} { Fail $usage }; lappend rest $a }
+        }
+    }
+    if {[llength $rest] != 2} { Fail $usage }
+    lassign $rest sizes_file outdir
+
+    # the sizes, the log beside them and the corners it names
+    if {![file readable $sizes_file]} { Fail "$sizes_file: no such file" }
+    set f [open $sizes_file]; set text [read $f]; close $f
+    if {[catch {::json::json2dict $text} sizes]} { Fail "$sizes_file is not valid JSON" }
+    set log_file [file join [file dirname $sizes_file] sizing-log.md]
+    if {![file readable $log_file]} { Fail "$log_file: no sizing log beside the sizes" }
+    set f [open $log_file]; set log [read $f]; close $f
+    if {[catch {log_corners $log} names]} { Fail "$log_file: $names" }
+
+    # the equations at those corners, with the code-8 taps' resistance at tt
+    namespace eval :: [list source [file join $root lunt sizer.tcl]]
+    set sheet [lunt::datasheet::read_datasheet [file join $root blocks lunt_vga datasheet.yaml]]
+    set all [lunt::sizer::read_corners $sheet [lunt::datasheet::limits_rows [file join $root signoff vga.limits.toml]]]
+    lunt::lookup::clear
+    if {[catch {lunt::lookup::load_dir $tables [list lunt::sizer::needed $all]} message]} { Fail "tables: $message" }
+    namespace eval :: [list source [file join $root lunt topology fd_miller.tcl]]
+    set corners [lmap name $names { lsearch -inline -index 1 -exact [lmap c $all { list $c [dict get $c name] }] $name }]
+    set corners [lmap pair $corners { lindex $pair 0 }]
+    set tt [lindex $all 0]
+    set ladder [dict get $sizes ladder]
+    set ru [lunt::sizer::rppd $tt [dict get $ladder unit w] [dict get $ladder unit l]]
+    set n8 [lindex [dict get $ladder taps] 8]
+    set ra [expr {$n8 * $ru}]
+    set rf [expr {([dict get $ladder count] - $n8) * $ru}]
+    set predicted [predict $sizes $corners $ra $rf]
+
+    # the runs, one at a time, each netlist's in turn
+    set at [dict create ra [format %.6g $ra] rf [format %.6g $rf]]
+    set simulated {}
+    foreach netlist [expr {$which eq "both" ? {schematic extracted} : [list $which]}] {
+        foreach name $names {
+            if {[catch {sim $root $check_config check $name [expr {$netlist eq "schematic"}] $at} values]} {
+                dict set simulated $netlist $name [list $values]
+                continue
+            }
+            if {$netlist eq "schematic"} {
+                if {[catch {sim $root $check_config check_devices $name 1 $at} devices]} {
+                    dict set simulated $netlist $name [list $devices]
+                    continue
+                }
+                set values [dict merge $values $devices]
+            }
+            dict set simulated $netlist $name $values
+        }
+    }
+
+    set lines [judge $predicted $simulated]
+    foreach r $lines { puts "[line $r] [dict get $r netlist]" }
+    file mkdir $outdir
+    set commit [expr {[catch {exec git -C $root rev-parse --short HEAD} c] ? "unknown" : $c}]
+    set f [open [file join $outdir check.md] w]
+    puts -nonewline $f [report $lines "bin/lunt check $sizes_file $outdir --netlists $which" $commit $names $ra $rf]
+    close $f
+    set failed [lsearch -all -exact [lmap r $lines { dict get $r result }] fail]
+    if {[llength $failed]} { Fail "[llength $failed] of [llength $lines] figures failed; report in [file join $outdir check.md]" }
+    puts "lunt check: [llength $lines] figures within 15 %; report in [file join $outdir check.md]"
+}
+
+proc lunt::check::Fail {message} {
+    return -code error -errorcode LUNT $message
+}

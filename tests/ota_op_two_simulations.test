@@ -1,4 +1,4 @@
-# tests/ota_op.test: lunt::check's compare and saturation procs, and lunt_ota's closed-loop operating point
+# tests/ota_op_two_simulations.test: lunt::check's compare and saturation procs, and lunt_ota's closed-loop operating point against simulated device points
 #
 # The currents of hand-predictions.json are device points that hand-sizing-points.sp simulated (hand calculation,
 # section 7), so the comparisons of section (c) set one simulation beside another and their ratios are 1.0000.

@@ -16,6 +16,7 @@ The plan is in the project's architecture document (shared with the project, not
 
     make          # builds every netlist and layout from source into build/
     make test     # runs the tests; the last line is "N passed, N failed"
+    make check    # lunt check on the schematic and extracted netlists, report in build/check/check.md
 
 `make` first holds blocks/lunt_vga/datasheet.yaml equal to the locked limits (`bin/lunt datasheet ... --limits`).
 It then runs `bin/lunt tables` (gm/ID, triode, rppd and MIM tables from ngspice), `bin/lunt size` (the sizes of
@@ -24,7 +25,8 @@ sizing-log.md), `bin/lunt schematic` (sized schematics), xschem (netlists), KLay
 (layouts) and `signoff extract` (extracted netlists for the project's own benches). `make copies` refreshes the
 committed copies of the written views and of the sizes. `make test` runs tests/all.tcl, which runs each
 tests/*.test file in tclsh.
-Lunt and its tests run ngspice through lunt/run.tcl, which bounds every run.
+Lunt and its tests run ngspice through lunt/run.tcl, which bounds every run; lunt check runs its benches through
+`signoff sim`.
 
 ## Sign-off
 
@@ -39,7 +41,8 @@ signoff/pending, the one list of open items; CI prints it on every run.
 ## Layout of the repository
 
 - bin/lunt: the command; lunt/: its Tcl package; lunt/topology/fd_miller/: template schematics.
-- blocks/lunt_vga/: the datasheet, sizes.json and sizing-log.md (copies of lunt size's output), sizing-check.md (the
+- blocks/lunt_vga/: the datasheet, sizes.json and sizing-log.md (copies of lunt size's output), check.md (lunt
+  check's report: the sizer's GBW, noise and currents against signoff sim at three corners), sizing-check.md (the
   extracted cells against the log's predictions), cm-tone-check.md (the output common mode, THD and the sense's
   slope under the thd row's tone on the extracted cells), the hand calculation and its sizes, the layout scripts
   (layout/), written schematics. sizing-check.md and cm-tone-check.md are written on request by

@@ -312,7 +312,7 @@ ladders and lunt_dec is open (lunt:part:bench_startup).
 
 ## 13. Predicted at tt
 
-These figures are also in blocks/lunt_vga/hand-predictions.json, which tests/ota_op.test reads.
+These figures are also in blocks/lunt_vga/hand-predictions.json, which tests/ota_op_two_simulations.test reads.
 lunt_cmfb's figures (section 15) are not in that file.
 
 | figure | key | value | unit | corner |
@@ -342,7 +342,7 @@ lunt_cmfb's figures (section 15) are not in that file.
 ## 14. Against simulation
 
 - Operating point: benches/ota_op.sp (closed loop, gain 15.85, ideal common-mode loop) is run by
-  tests/ota_op.test; that test compares the supply current and each branch current with the table above
+  tests/ota_op_two_simulations.test; that test compares the supply current and each branch current with the table above
   within 15 % and checks each device's headroom. Its run of 2026-12-19 on the extracted and the schematic
   netlist, both with the 12 um loads, passed 51 of 51 tests (idd_total_ua 509.76 uA on both, ratio 0.9999).
 - Loop gain, phase margin, GBW and noise: one-off AC, loop (double injection at the outputs) and noise runs
