@@ -8,6 +8,8 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 SIZES := build/lunt_vga/sizes.json
 DATASHEET := blocks/lunt_vga/datasheet.yaml
 CELLS := lunt_ota lunt_cmfb
+# lunt_ladder has a schematic and no layout yet
+SCHEMATIC_CELLS := $(CELLS) lunt_ladder
 
 .PHONY: all datasheet tables size schematic netlist layout extract rules copies check test clean
 all: datasheet tables size netlist layout extract
@@ -26,14 +28,14 @@ build/tables/index.tsv: lunt/tables.tcl lunt/run.tcl bin/lunt $(PDK_ROOT)/$(PDK)
 
 # The sizes of lunt_vga's cells from the datasheet and the tables (lunt size), and the sizing log.
 size: build/lunt_vga/sizes.json
-build/lunt_vga/sizes.json: build/lunt_vga/datasheet.checked build/tables/index.tsv signoff/pending lunt/sizer.tcl lunt/topology/fd_miller.tcl lunt/lookup.tcl lunt/datasheet.tcl lunt/number.tcl bin/lunt
+build/lunt_vga/sizes.json: build/lunt_vga/datasheet.checked build/tables/index.tsv signoff/pending lunt/sizer.tcl lunt/topology/fd_miller.tcl lunt/topology/fd_miller/lunt_ladder.tcl lunt/lookup.tcl lunt/datasheet.tcl lunt/number.tcl bin/lunt
 	bin/lunt size $(DATASHEET) build/lunt_vga --pending signoff/pending
 
-schematic: $(CELLS:%=build/lunt_vga/xschem/%.sch)
+schematic: $(SCHEMATIC_CELLS:%=build/lunt_vga/xschem/%.sch)
 build/lunt_vga/xschem/%.sch: lunt/topology/fd_miller/%.sch lunt/topology/fd_miller/%.sym $(SIZES) build/lunt_vga/datasheet.checked lunt/xschem.tcl lunt/paths.tcl lunt/number.tcl bin/lunt
 	bin/lunt schematic $(SIZES) build/lunt_vga/xschem
 
-netlist: $(CELLS:%=build/netlist/%.spice)
+netlist: $(SCHEMATIC_CELLS:%=build/netlist/%.spice)
 build/netlist/%.spice: build/lunt_vga/xschem/%.sch
 	mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<

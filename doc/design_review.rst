@@ -31,8 +31,11 @@ Design review of the plan
    * - O2
      - An rppd segment count written as a parameter never reaches SPICE.
      - high
-     - Open: the ladder's vector instances (lunt:cell:lunt_ladder, lunt:part:xschem).
-     - Open.
+     - lunt schematic writes each of lunt_ladder's ten segments as one vector instance of the unit rppd, of the
+       segment's length, over a bus; xschem expands it into that many units in SPICE. The layout is open
+       (lunt:cell:lunt_ladder).
+     - tests/ladder.test: every segment's units and every tap's position in the netlist against sizes.json, and
+       copies with a count changed or a unit removed that must fail.
    * - O3
      - [[rebuilt]] compared the committed files with themselves.
      - high

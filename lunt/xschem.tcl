@@ -248,6 +248,11 @@ proc lunt::xschem::template_devices {text file} {
         set names [lmap a $attrs {if {[lindex $a 0] eq "name"} {lindex $a 1} else continue}]
         if {[llength $names] != 1} { fail "template [shown $file]: an instance of $symbol has [llength $names] names" }
         set name [lindex $names 0]
+        if {[string first "\[" $name] >= 0} {
+            set vector [vector_name $name]
+            if {![llength $vector]} { fail "template [shown $file]: device $name is a vector instance lunt schematic cannot size; it must be named NAME\[H:0\]" }
+            set name [lindex $vector 0]
+        }
         if {![dict exists $symbols $symbol]} { fail "template [shown $file]: device $name is a $symbol, which lunt schematic cannot size" }
         if {[dict exists $devices $name]} { fail "template [shown $file]: device $name is drawn twice" }
         dict set devices $name [list $symbol $pstart $attrs]
@@ -255,8 +260,58 @@ proc lunt::xschem::template_devices {text file} {
     return $devices
 }
 
-# A size as the schematic gives it: lengths in um with the suffix u, counts as integers: ng and m at least 1,
-# b (an rppd's bends) at least 0.
+# The name and highest index of a vector instance's name NAME[H:0], or {} for any other name.
+proc lunt::xschem::vector_name {name} {
+    if {[regexp {^([A-Za-z0-9_]+)\[([0-9]+):0\]$} $name - base high]} { return [list $base [scan $high %d]] }
+    return {}
+}
+
+# The edits that write the chain buses of the counted devices COUNTS (name => count) into the labels of a template:
+# a list of {from to text}. A device R of count n is a vector instance R[n-1:0] whose units are chained over the bus
+# r (its name in lower case): the template's labels must name r[H:0] twice, on the chain's P and M sides, and both
+# become r[n-2:0], or drop out for n = 1. HIGHS gives each device's drawn H, which the labels' must be one below.
+proc lunt::xschem::bus_edits {text file counts highs cell} {
+    set buses [dict create]
+    dict for {name count} $counts { dict set buses [string tolower $name] [list $name $count 0] }
+    set edits {}
+    foreach record [records $text $file] {
+        lassign $record tag start end fields
+        if {$tag ne "C"} continue
+        set pstart [expr {[lindex $fields 5 0] + 1}]
+        set props [string range $text $pstart [expr {[lindex $fields 5 1] - 1}]]
+        foreach a [attributes $props] {
+            lassign $a key value vstart vend
+            if {$key ne "lab"} continue
+            set terms {}
+            set changed 0
+            foreach term [split $value ,] {
+                regexp {^([^\[]*)} $term - base
+                if {![dict exists $buses $base]} { lappend terms $term; continue }
+                lassign [dict get $buses $base] name count seen
+                set where "template [shown $file]: label $value of $cell"
+                if {![regexp {^[^\[]+\[([0-9]+):0\]$} $term - high] || [scan $high %d] != [dict get $highs $name] - 1} {
+                    fail "$where: the bus $base of device $name must be written $base\[[expr {[dict get $highs $name] - 1}]:0\]"
+                }
+                dict set buses $base [list $name $count [incr seen]]
+                set changed 1
+                if {$count > 1} { lappend terms "$base\[[expr {$count - 2}]:0\]" }
+            }
+            if {!$changed} continue
+            if {![llength $terms]} { fail "$where: the label holds only the bus $base, which a count of 1 leaves empty" }
+            lappend edits [list [expr {$pstart + $vstart}] [expr {$pstart + $vend}] [join $terms ,]]
+        }
+    }
+    dict for {bus entry} $buses {
+        lassign $entry name count seen
+        if {$seen != 2} {
+            fail "template [shown $file]: the bus $bus of device $name of $cell is in $seen labels; a chain needs it in 2, its P and M sides"
+        }
+    }
+    return $edits
+}
+
+# A size as the schematic gives it: lengths in um with the suffix u, counts as integers: ng, m and count (a vector
+# instance's length) at least 1, b (an rppd's bends) at least 0.
 proc lunt::xschem::value {attribute given where} {
     variable lengths
     set x [lunt::number $given problem]
@@ -297,11 +352,31 @@ proc lunt::xschem::sized_text {template sizes_file sizes cell} {
     }
 
     set edits {}
+    set counts [dict create]
+    set highs [dict create]
     dict for {name device} $devices {
         lassign $device symbol pstart attrs
         set rule [dict get $symbols $symbol]
         set size [dict get $given $name]
         set where "device $name of $cell in [shown $sizes_file] and [shown $template]"
+
+        # Vector instances: the name NAME[count-1:0]
+        set spans [lmap a $attrs {if {[lindex $a 0] eq "name"} {lrange $a 1 3} else continue}]
+        lassign [lindex $spans 0] drawn_name vstart vend
+        set vector [vector_name $drawn_name]
+        if {[dict exists $size count] && ![llength $vector]} {
+            fail "$where: the sizes give a count, the template draws $drawn_name, not a vector $name\[H:0\]"
+        }
+        if {[llength $vector] && ![dict exists $size count]} {
+            fail "$where: the template draws the vector $drawn_name, the sizes give no count"
+        }
+        if {[llength $vector]} {
+            set count [value count [dict get $size count] $where]
+            dict set counts $name $count
+            dict set highs $name [lindex $vector 1]
+            lappend edits [list [expr {$pstart + $vstart}] [expr {$pstart + $vend}] "$name\[[expr {$count - 1}]:0\]"]
+        }
+
         set model [dict get $size model]
         set drawn [lmap a $attrs {if {[lindex $a 0] eq "model"} {lindex $a 1} else continue}]
         if {$model ni [dict get $rule models] || $drawn ne [list $model]} {
@@ -318,6 +393,8 @@ proc lunt::xschem::sized_text {template sizes_file sizes cell} {
             lappend edits [list [expr {$pstart + $vstart}] [expr {$pstart + $vend}] $new]
         }
     }
+    lappend edits {*}[bus_edits $text $template $counts $highs $cell]
+
     # From the end, so that the indices of the edits still to be made stay valid.
     # An empty value (to = from - 1) gets the new value inserted.
     foreach edit [lsort -integer -decreasing -index 0 $edits] {
@@ -585,4 +662,166 @@ proc lunt::xschem::subckt_instances {netlist cell} {
         dict set instances [lindex $words 0] [list [lrange $plain 0 end-1] [lindex $plain end] $params]
     }
     return $instances
+}
+
+# A length as a netlist gives it ("4u", "0.5u", "4e-06"), in um, or "" when it is none.
+proc lunt::xschem::microns {text} {
+    if {[regexp {^([-+0-9.eE]+)u$} $text - number] && [string is double -strict $number]} { return $number }
+    if {[string is double -strict $text]} { return [expr {$text * 1e6}] }
+    return ""
+}
+
+# The differences between the netlisted lunt_ladder of NETLIST and the sizes dict SIZES, as a list of lines; empty
+# when they agree. The unit rppd are walked from in to out: the string must not branch or break, every unit must be
+# the sizes' unit, each tap k must lie ladder.taps[k] units from in and out ladder.count units. Each counted device of
+# cells.lunt_ladder must be its count of units between its nets, and every other device must be in the netlist with
+# its nets and sizes; the switches' widths must be ladder.switches and the caps ladder.feedback_caps.
+proc lunt::xschem::ladder_problems {sizes netlist} {
+    set instances [subckt_instances $netlist lunt_ladder]
+    if {![dict size $instances]} { fail "[shown $netlist] has no instance in a subcircuit lunt_ladder" }
+    foreach key {cells.lunt_ladder.devices ladder.unit ladder.count ladder.taps ladder.switches ladder.feedback_caps} {
+        if {![dict exists $sizes {*}[split $key .]]} { fail "the sizes have no $key" }
+    }
+    set devices [dict get $sizes cells lunt_ladder devices]
+    set ladder [dict get $sizes ladder]
+    foreach key {taps switches feedback_caps} {
+        if {[llength [dict get $ladder $key]] != 9} { fail "the sizes' ladder.$key holds [llength [dict get $ladder $key]] values, not 9" }
+    }
+    dict for {name device} $devices {
+        if {[dict exists $device count] && ![regexp {^[A-Za-z0-9_]+$} $name]} { fail "the sizes' counted device '$name' is not a plain name" }
+    }
+    set unit [dict get $ladder unit]
+    set problems {}
+    set same {{a b} { expr {abs($a - $b) <= 1e-9 * max(1.0, abs($b))} }}
+
+    # The string's units and the nodes they join
+    set units [dict create]
+    set joins [dict create]
+    dict for {name instance} $instances {
+        lassign $instance nodes model params
+        if {$model ne "rppd"} continue
+        if {[llength $nodes] != 3} { lappend problems "$name has [llength $nodes] nodes, not 3 (p n body)"; continue }
+        lassign $nodes p n body
+        if {$body ne "vss"} { lappend problems "$name has its body on $body, not vss" }
+        foreach key {w l} {
+            set got [expr {[dict exists $params $key] ? [microns [dict get $params $key]] : ""}]
+            if {$got eq "" || ![apply $same $got [dict get $unit $key]]} {
+                lappend problems "$name $key=[expr {[dict exists $params $key] ? [dict get $params $key] : "none"}], not the unit's [dict get $unit $key]u"
+            }
+        }
+        foreach {key want} [list b [dict get $unit b] m 1] {
+            if {![dict exists $params $key] || ![string is integer -strict [dict get $params $key]] || [dict get $params $key] != $want} {
+                lappend problems "$name $key=[expr {[dict exists $params $key] ? [dict get $params $key] : "none"}], not $want"
+            }
+        }
+        dict set units $name [list $p $n]
+        dict lappend joins $p $name
+        dict lappend joins $n $name
+    }
+
+    # Walk from in to out
+    set position [dict create in 0]
+    set placed [dict create]
+    set node in
+    set walked 0
+    while {$node ne "out"} {
+        set next [lmap name [expr {[dict exists $joins $node] ? [dict get $joins $node] : {}}] {
+            if {[dict exists $placed $name]} continue; set name
+        }]
+        if {[llength $next] != 1} {
+            lappend problems [expr {[llength $next] ? "the string branches at $node ([join $next {, }])" : "the string breaks at $node after $walked units"}]
+            break
+        }
+        set name [lindex $next 0]
+        dict set placed $name $walked
+        lassign [dict get $units $name] p n
+        set node [expr {$p eq $node ? $n : $p}]
+        incr walked
+        if {[dict exists $position $node]} { lappend problems "the string comes back to $node"; break }
+        dict set position $node $walked
+    }
+    set loose [lmap name [dict keys $units] {if {[dict exists $placed $name]} continue; set name}]
+    if {[llength $loose]} { lappend problems "[llength $loose] units are off the string from in to out: [lrange $loose 0 4]" }
+    if {$node eq "out" && $walked != [dict get $ladder count]} {
+        lappend problems "out lies $walked units from in, not ladder.count [dict get $ladder count]"
+    }
+    # Positions only along a whole string; a break is reported once above
+    set whole [expr {$node eq "out"}]
+    foreach k {0 1 2 3 4 5 6 7 8} want [dict get $ladder taps] {
+        if {!$whole} break
+        if {![dict exists $position tap$k]} { lappend problems "tap$k is not on the string"; continue }
+        if {[dict get $position tap$k] != $want} { lappend problems "tap$k lies [dict get $position tap$k] units from in, not $want" }
+    }
+
+    # The counted devices, each its count of units between its nets
+    set counted [dict create]
+    dict for {name device} $devices {
+        if {![dict exists $device count]} continue
+        set count [dict get $device count]
+        set mine [lsort [lmap unit [dict keys $units] {if {![regexp "^X$name\\\[\[0-9\]+\\\]\$" $unit]} continue; set unit}]]
+        foreach unit $mine { dict set counted $unit 1 }
+        if {[llength $mine] != $count} { lappend problems "$name has [llength $mine] units, not its count $count" }
+        if {!$whole} continue
+        foreach net [list [dict get $device p] [dict get $device n]] {
+            if {![dict exists $position $net]} { lappend problems "$name: $net is not on the string" }
+        }
+        if {![dict exists $position [dict get $device p]] || ![dict exists $position [dict get $device n]]} continue
+        set from [dict get $position [dict get $device p]]
+        set to [dict get $position [dict get $device n]]
+        if {$to - $from != $count} { lappend problems "$name: [dict get $device n] lies [expr {$to - $from}] units past [dict get $device p], not its count $count" }
+        set outside [lmap unit $mine {
+            if {[dict exists $placed $unit] && [dict get $placed $unit] >= $from && [dict get $placed $unit] < $to} continue; set unit
+        }]
+        if {[llength $outside]} { lappend problems "$name: [llength $outside] units lie outside [dict get $device p] to [dict get $device n]" }
+    }
+    set strays [lmap unit [dict keys $units] {if {[dict exists $counted $unit]} continue; set unit}]
+    if {[llength $strays]} { lappend problems "units of no counted device: [lrange $strays 0 4]" }
+
+    # The other devices, their nets and sizes
+    dict for {name device} $devices {
+        if {[dict exists $device count]} continue
+        if {![dict exists $instances X$name]} { lappend problems "$name is not in the netlist"; continue }
+        lassign [dict get $instances X$name] nodes model params
+        if {$model ne [dict get $device model]} { lappend problems "$name is a $model, not a [dict get $device model]"; continue }
+        switch -- $model {
+            sg13_lv_nmos - sg13_lv_pmos { set terminals {d g s b}; set keys {w l ng m} }
+            cap_cmim { set terminals {plus minus}; set keys {w l m} }
+            default { lappend problems "$name has the model $model, which this check does not know"; continue }
+        }
+        set want [lmap terminal $terminals {dict get $device $terminal}]
+        if {$nodes ne $want} { lappend problems "$name on $nodes, not $want ($terminals)" }
+        foreach key $keys {
+            set given [expr {[dict exists $params $key] ? [dict get $params $key] : "none"}]
+            if {$key in {w l}} {
+                set got [microns $given]
+                if {$got eq "" || ![apply $same $got [dict get $device $key]]} { lappend problems "$name $key=$given, not [dict get $device $key]u" }
+            } elseif {![string is integer -strict $given] || $given != [dict get $device $key]} {
+                lappend problems "$name $key=$given, not [dict get $device $key]"
+            }
+        }
+    }
+    set known [lmap name [dict keys $devices] {string cat X $name}]
+    set extra [lmap name [dict keys $instances] {if {$name in $known || [dict exists $units $name]} continue; set name}]
+    if {[llength $extra]} { lappend problems "netlist devices not in the sizes: $extra" }
+
+    # The switches and caps against the ladder section
+    foreach k {0 1 2 3 4 5 6 7 8} widths [dict get $ladder switches] side [dict get $ladder feedback_caps] {
+        foreach prefix {MN MP} width $widths {
+            if {![dict exists $instances X$prefix$k]} { lappend problems "switch $prefix$k is not in the netlist"; continue }
+            set params [lindex [dict get $instances X$prefix$k] 2]
+            set got [microns [expr {[dict exists $params w] ? [dict get $params w] : ""}]]
+            if {$got eq "" || ![apply $same $got $width]} { lappend problems "switch $prefix$k is $got um wide, not ladder.switches\[$k\] $width" }
+        }
+        if {$side > 0} {
+            if {![dict exists $instances XCF$k]} { lappend problems "CF$k of side $side is not in the netlist"; continue }
+            set params [lindex [dict get $instances XCF$k] 2]
+            foreach key {w l} {
+                set got [microns [expr {[dict exists $params $key] ? [dict get $params $key] : ""}]]
+                if {$got eq "" || ![apply $same $got $side]} { lappend problems "CF$k $key is $got um, not ladder.feedback_caps\[$k\] $side" }
+            }
+        } elseif {[dict exists $instances XCF$k]} {
+            lappend problems "CF$k is in the netlist, but ladder.feedback_caps\[$k\] is $side"
+        }
+    }
+    return $problems
 }

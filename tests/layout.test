@@ -436,7 +436,7 @@ class Wide:
     def __init__(self, width): self.width = width
 
 def choose(widths, target):
-    found = lunt_ota.choose(lambda n: [Wide(widths[n])] if n in widths else None, sorted(widths), target)
+    found = draw.choose(lambda n: [Wide(widths[n])] if n in widths else None, sorted(widths), target, "test")
     return found[0].width
 
 def sums(moments):

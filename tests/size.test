@@ -139,7 +139,7 @@ test size-cmfb-loop-divider {C_s equal to C_avg / 2 halves the crossover above t
     format %.2f [expr {[dict get [hand_loop cs 1e-13 cavg 2e-13 rs 1e6] ugf] / [dict get [hand_loop] ugf]}]
 } -result 0.50
 
-test size-cmfb-loop-pole {a pole at cmc at the integrator's crossover: the crossover falls to 0.78615 of it and the margin to 51.83 deg within 0.1 deg, by hand} -body {
+test size-cmfb-loop-pole {a pole at cmc at the integrator's crossover: the crossover falls to 0.78615 of it and the margin to 51.83 deg within 0.1 deg, as x^4 + x^2 = 1 gives} -body {
     if {$loaded} { return "no tables" }
     # |T| = 1 at x = f'/f with x^4 + x^2 = 1, x = 0.78615; the margin is 90 - atan(x) = 51.83 deg
     set f [dict get [hand_loop] ugf]

@@ -68,6 +68,9 @@ namespace eval lunt::topology::fd_miller {
     variable drawn_most {M1 80 M3 24 M5 32 M6 48 M8 64 kt 32 sense 32 diode 24}
 }
 
+# lunt_ladder's devices
+source [file join [file dirname [file normalize [info script]]] fd_miller lunt_ladder.tcl]
+
 # ---- the operating point --------------------------------------------------------------------------------------
 
 # The widths [um] of the design's devices: a device's own w where the design gives one (the hand-sized cells),
@@ -1682,7 +1685,7 @@ proc lunt::topology::fd_miller::log_equations {d ev corners} {
 
     say "## Equation 2: the ladder" "" \
         "R_T = N R_u; n_k = round(N / (1 + G'(k))); G'(k) = G(k) / loss(k), the loss being |H(100 kHz)| / (R_f / R_a) of code k at tt." \
-        "Each side is one string of N = [dict get $d ladder count] identical rppd units of [dict get $d ladder w] x [dict get $d ladder l] um." ""
+        "Each side is one string of N = [dict get $d ladder count] identical rppd units of [dict get $d ladder w] x [dict get $d ladder l] um; the units' bodies of both sides cover [num [expr {2.0 * [dict get $d ladder count] * [dict get $d ladder w] * [dict get $d ladder l]}]] um2." ""
     say "| code | G(k) | loss at tt | n_k | quantisation (dB) |" "|---|---|---|---|---|"
     foreach k {0 1 2 3 4 5 6 7 8} {
         set loss [expr {[dict exists $d ladder loss] ? [num [dict get $d ladder loss $k] 5] : "-"}]
@@ -1871,7 +1874,7 @@ proc lunt::topology::fd_miller::sizes_json {sheet d ev rows} {
         taps [list array $taps] \
         switches [list array $switches] \
         feedback_caps [list array $caps] \
-        about {string "Design values for lunt_ladder (not drawn yet): N units a side from input to output, tap n_k counted from the input; switch k a transmission gate of NMOS and PMOS widths at L 0.13 um; Cf(k) a square cmim side in um from the output to the OTA's input, 0 for none."}]
+        about {string "Design values of lunt_ladder, whose devices are cells.lunt_ladder: N units a side from input to output, tap n_k counted from the input; switch k a transmission gate of NMOS and PMOS widths at L 0.13 um; Cf(k) a square cmim side in um from the output to the OTA's input, 0 for none."}]
     set unmet [expr {[dict exists $d unmet] ? [dict get $d unmet] : {}}]
     set verdicts {}
     foreach r $rows {
@@ -1892,7 +1895,8 @@ proc lunt::topology::fd_miller::sizes_json {sheet d ev rows} {
         datasheet_sha256 [list string [dict get $sheet sha256]] \
         cells [list object [list \
             lunt_ota [list object [list ports {array {{string inp} {string inn} {string outp} {string outn} {string cmc} {string iref} {string vdd} {string vss}}} devices [list object $ota]]] \
-            lunt_cmfb [list object [list ports {array {{string outp} {string outn} {string vcm} {string cmc} {string iref} {string vdd} {string vss}}} devices [list object $cmfb]]]]] \
+            lunt_cmfb [list object [list ports {array {{string outp} {string outn} {string vcm} {string cmc} {string iref} {string vdd} {string vss}}} devices [list object $cmfb]]] \
+            lunt_ladder [list object [list ports [list array [lmap port [ladder_ports] {list string $port}]] devices [list object [ladder_devices $d]]]]]] \
         ladder [list object $ladder] \
         predictions [list object $predictions] \
         verdicts [list array $verdicts]]

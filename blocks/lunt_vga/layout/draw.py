@@ -799,6 +799,23 @@ def apart(rows, pairs):
                for a, b in pairs)
 
 
+def choose(build, counts, target, cell):
+    """The first row count whose rows all fit the target width, else the narrowest."""
+    best = None
+    for n in counts:
+        rows = build(n)
+        if rows is None:
+            continue
+        width = max(r.width for r in rows)
+        if width <= target:
+            return rows
+        if best is None or width < best[0]:
+            best = (width, rows)
+    if best is None:
+        raise SizesError(f"{cell}: no row count fits the sizes")
+    return best[1]
+
+
 def smallest(plans, pairs, slack=0.25):
     """Of several drawn plans (drawer, rows), the smallest among those whose worst pair has its centroids
     no more than SLACK um further apart than in the best-matched plan."""

@@ -226,23 +226,6 @@ def diode_rows(s, count):
     return balanced(build, shares, "M4", "M5", ng, nets)
 
 
-def choose(build, counts, target):
-    """The first row count whose rows all fit the target width, else the narrowest."""
-    best = None
-    for n in counts:
-        rows = build(n)
-        if rows is None:
-            continue
-        width = max(r.width for r in rows)
-        if width <= target:
-            return rows
-        if best is None or width < best[0]:
-            best = (width, rows)
-    if best is None:
-        raise SizesError(f"{CELL}: no row count fits the sizes")
-    return best[1]
-
-
 # ---------------------------------------------------------------- band of resistors and capacitors
 
 R_GAP = 0.9      # between the rppd bodies, so that their SalBlock keeps 0.42 um (Sal.b)
@@ -371,11 +354,11 @@ def mos_rows(s, target, shared):
     if shared:
         if s["M1"][0] % 2:
             return None
-        rows = choose(lambda n: pair_rows(s, n, True), (1, 2, 3, 4, 6, 8), target)
+        rows = draw.choose(lambda n: pair_rows(s, n, True), (1, 2, 3, 4, 6, 8), target, CELL)
     else:
-        rows = choose(lambda n: tail_rows(s, n), range(1, 9), target)
-        rows += choose(lambda n: pair_rows(s, n), (1, 2, 3, 4, 6, 8), target)
-    return rows + choose(lambda n: diode_rows(s, n), (1, 2, 3, 4, 6, 8), target)
+        rows = draw.choose(lambda n: tail_rows(s, n), range(1, 9), target, CELL)
+        rows += draw.choose(lambda n: pair_rows(s, n), (1, 2, 3, 4, 6, 8), target, CELL)
+    return rows + draw.choose(lambda n: diode_rows(s, n), (1, 2, 3, 4, 6, 8), target, CELL)
 
 
 def layout(s, plan, rows):

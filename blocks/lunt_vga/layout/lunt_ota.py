@@ -149,23 +149,6 @@ def pmos_rows(s, count):
     return draw.label_slots(build_with(names3), slots6, "M6", "M7", nets, SWAP)[0]
 
 
-def choose(build, counts, target):
-    """The first row count whose rows all fit the target width, else the narrowest."""
-    best = None
-    for n in counts:
-        rows = build(n)
-        if rows is None:
-            continue
-        width = max(r.width for r in rows)
-        if width <= target:
-            return rows
-        if best is None or width < best[0]:
-            best = (width, rows)
-    if best is None:
-        raise SizesError(f"{CELL}: no row count fits the sizes")
-    return best[1]
-
-
 # ---------------------------------------------------------------- Miller band
 
 R_GAP = 0.9      # between the rppd bodies, so that their SalBlock keeps 0.42 um (Sal.b)
@@ -304,9 +287,9 @@ def draw_band(d, block, s, g):
 def layout(s, plan, target):
     """One floor plan drawn whole: (drawer, rows)."""
     d = draw.Drawer(CELL)
-    rows = choose(lambda n: mirror_rows(s, n), range(1, 9), target)
-    rows += choose(lambda n: pair_rows(s, n), (2, 4, 6, 8), target)
-    rows += choose(lambda n: pmos_rows(s, n), (2, 4, 6, 8), target)
+    rows = draw.choose(lambda n: mirror_rows(s, n), range(1, 9), target, CELL)
+    rows += draw.choose(lambda n: pair_rows(s, n), (2, 4, 6, 8), target, CELL)
+    rows += draw.choose(lambda n: pmos_rows(s, n), (2, 4, 6, 8), target, CELL)
     columns = [(net, -(COLUMN_X0 + i * PITCH)) for i, net in enumerate(COLUMNS)]
     half = band_half_width(s) if plan == "top" else band_plan(s, plan, rows, 0.0)["half"]
     block = draw.Block(d, rows, columns, SWAP, half_width=max(resistor_half(s) + 0.6, half - draw.Block.RING - 0.6))

@@ -57,7 +57,7 @@ The chosen candidate: ladder unit 4.0 x 0.5 um, GBW margin 1.6.
 ## Equation 2: the ladder
 
 R_T = N R_u; n_k = round(N / (1 + G'(k))); G'(k) = G(k) / loss(k), the loss being |H(100 kHz)| / (R_f / R_a) of code k at tt.
-Each side is one string of N = 459 identical rppd units of 4.0 x 0.5 um.
+Each side is one string of N = 459 identical rppd units of 4.0 x 0.5 um; the units' bodies of both sides cover 1836 um2.
 
 | code | G(k) | loss at tt | n_k | quantisation (dB) |
 |---|---|---|---|---|
