@@ -7,7 +7,7 @@ export KLAYOUT_PATH
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 SIZES := build/lunt_vga/sizes.json
 DATASHEET := blocks/lunt_vga/datasheet.yaml
-CELLS := lunt_ota lunt_cmfb
+CELLS := lunt_ota lunt_cmfb lunt_dec
 # lunt_ladder has a schematic and no layout yet
 SCHEMATIC_CELLS := $(CELLS) lunt_ladder
 
@@ -28,7 +28,7 @@ build/tables/index.tsv: lunt/tables.tcl lunt/run.tcl bin/lunt $(PDK_ROOT)/$(PDK)
 
 # The sizes of lunt_vga's cells from the datasheet and the tables (lunt size), and the sizing log.
 size: build/lunt_vga/sizes.json
-build/lunt_vga/sizes.json: build/lunt_vga/datasheet.checked build/tables/index.tsv signoff/pending lunt/sizer.tcl lunt/topology/fd_miller.tcl lunt/topology/fd_miller/lunt_ladder.tcl lunt/lookup.tcl lunt/datasheet.tcl lunt/number.tcl bin/lunt
+build/lunt_vga/sizes.json: build/lunt_vga/datasheet.checked build/tables/index.tsv signoff/pending lunt/sizer.tcl lunt/topology/fd_miller.tcl lunt/topology/fd_miller/lunt_ladder.tcl lunt/topology/fd_miller/lunt_dec.tcl lunt/lookup.tcl lunt/datasheet.tcl lunt/number.tcl bin/lunt
 	bin/lunt size $(DATASHEET) build/lunt_vga --pending signoff/pending
 
 schematic: $(SCHEMATIC_CELLS:%=build/lunt_vga/xschem/%.sch)

@@ -4,6 +4,7 @@
 # grid, in the order below, by the first grid point that meets its equations at every corner; only the ladder unit
 # and the GBW margin are searched jointly (review finding B4). Of the joint candidates, the one that misses the
 # limits least is taken, then the one that misses the targets least, then the one with the least supply current.
+source [file join [file dirname [file normalize [info script]]] fd_miller lunt_dec.tcl]
 namespace eval lunt::topology::fd_miller {
     namespace import ::lunt::sizer::*
 
@@ -1807,8 +1808,9 @@ proc lunt::topology::fd_miller::log_equations {d ev corners} {
     say ""
 }
 
-# The sizes file of design D: lunt_ota, lunt_cmfb and the ladder's design values.
+# The sizes file of design D: lunt_ota, lunt_cmfb, lunt_dec (fixed sizes, lunt_dec.tcl), lunt_ladder and the ladder's design values.
 proc lunt::topology::fd_miller::sizes_json {sheet d ev rows} {
+    variable dec_ports
     set f $lunt::sizer::finger
     set w [widths $d]
     set lm [dict get $d mirror l]
@@ -1896,6 +1898,7 @@ proc lunt::topology::fd_miller::sizes_json {sheet d ev rows} {
         cells [list object [list \
             lunt_ota [list object [list ports {array {{string inp} {string inn} {string outp} {string outn} {string cmc} {string iref} {string vdd} {string vss}}} devices [list object $ota]]] \
             lunt_cmfb [list object [list ports {array {{string outp} {string outn} {string vcm} {string cmc} {string iref} {string vdd} {string vss}}} devices [list object $cmfb]]] \
+            lunt_dec [list object [list ports [list array [lmap port $dec_ports {list string $port}]] devices [list object [dec_devices]]]] \
             lunt_ladder [list object [list ports [list array [lmap port [ladder_ports] {list string $port}]] devices [list object [ladder_devices $d]]]]]] \
         ladder [list object $ladder] \
         predictions [list object $predictions] \
