@@ -7,9 +7,7 @@ export KLAYOUT_PATH
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 SIZES := build/lunt_vga/sizes.json
 DATASHEET := blocks/lunt_vga/datasheet.yaml
-CELLS := lunt_ota lunt_cmfb lunt_dec
-# lunt_ladder has a schematic and no layout yet
-SCHEMATIC_CELLS := $(CELLS) lunt_ladder
+CELLS := lunt_ota lunt_cmfb lunt_dec lunt_ladder
 
 .PHONY: all datasheet tables size schematic netlist layout extract rules copies check test clean
 all: datasheet tables size netlist layout extract
@@ -31,11 +29,11 @@ size: build/lunt_vga/sizes.json
 build/lunt_vga/sizes.json: build/lunt_vga/datasheet.checked build/tables/index.tsv signoff/pending lunt/sizer.tcl lunt/topology/fd_miller.tcl lunt/topology/fd_miller/lunt_ladder.tcl lunt/topology/fd_miller/lunt_dec.tcl lunt/lookup.tcl lunt/datasheet.tcl lunt/number.tcl bin/lunt
 	bin/lunt size $(DATASHEET) build/lunt_vga --pending signoff/pending
 
-schematic: $(SCHEMATIC_CELLS:%=build/lunt_vga/xschem/%.sch)
+schematic: $(CELLS:%=build/lunt_vga/xschem/%.sch)
 build/lunt_vga/xschem/%.sch: lunt/topology/fd_miller/%.sch lunt/topology/fd_miller/%.sym $(SIZES) build/lunt_vga/datasheet.checked lunt/xschem.tcl lunt/paths.tcl lunt/number.tcl bin/lunt
 	bin/lunt schematic $(SIZES) build/lunt_vga/xschem
 
-netlist: $(SCHEMATIC_CELLS:%=build/netlist/%.spice)
+netlist: $(CELLS:%=build/netlist/%.spice)
 build/netlist/%.spice: build/lunt_vga/xschem/%.sch
 	mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
@@ -51,9 +49,13 @@ extract: $(CELLS:%=build/extracted/%.spice)
 build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice signoff/vga.toml
 	signoff extract signoff/vga.toml $*
 
-# The project's own layout rule: every MOS device inside one ptap1 guard ring tied to vss (rules/guard_ring.py).
-rules: layout
+# The project's own layout rules: every MOS device inside one ptap1 guard ring tied to vss (rules/guard_ring.py), and
+# a dummy unit tied to vss at both ends of every row of the ladder (rules/ladder_dummies.py). LVS merges the ladder's
+# series units and lets 1 % pass, so rules/ladder_string.py counts them one by one in the extracted netlist.
+rules: layout extract
 	for cell in $(CELLS); do klayout -zz -r rules/guard_ring.py -rd gds=build/gds/$$cell.gds -rd cell=$$cell || exit 1; done
+	klayout -zz -r rules/ladder_dummies.py -rd gds=build/gds/lunt_ladder.gds -rd cell=lunt_ladder
+	python3 rules/ladder_string.py build/extracted/lunt_ladder.spice $(SIZES)
 
 # The committed copies of written views and of the sizes (signoff's [[rebuilt]] holds them equal to the built ones).
 copies: schematic size
