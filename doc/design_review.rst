@@ -464,3 +464,27 @@ pex passing, and rules/guard_ring.py passing).
      - None yet. The geometry is mirrored, so this errs towards failing: the upper test sizes file reads 0.43 fF in
        lunt_cmfb and 0.46 fF in lunt_ota against the 0.5 fF floor.
      - Reported here; no case yet.
+
+Review of lunt_ladder's layout
+------------------------------
+
+A probe of the sign-off's LVS with a copy of the schematic, drawn while the ladder was laid out, found that a count
+error can pass it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - G1
+     - LVS merges the ladder's series units and lets their sum differ by 1 %: a schematic with 229 units in the
+       segment from tap 0 to the output passed LVS against the 230 units drawn (a segment of 25 units against 26
+       failed).
+     - high
+     - rules/ladder_string.py walks the extracted netlist unit by unit from the input to the output and checks the
+       total, each tap's position and each unit's w, l and b against the sizes; make rules runs it.
+     - tests/ladder_string.test, with a copy one unit short in that segment that must fail.
