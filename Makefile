@@ -40,9 +40,11 @@ build/netlist/%.spice: build/lunt_vga/xschem/%.sch
 	test -s $@
 
 layout: $(CELLS:%=build/gds/%.gds)
+# The kit's PCell library writes its preprocessed modules under TMPDIR by fixed names, so each klayout run gets a
+# folder of its own; two runs sharing /tmp (make -j) remove each other's files.
 build/gds/%.gds: blocks/lunt_vga/layout/%.py blocks/lunt_vga/layout/draw.py $(SIZES)
-	mkdir -p build/gds
-	klayout -zz -r $< -rd sizes=$(SIZES) -rd out=$@
+	mkdir -p build/gds build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* klayout -zz -r $< -rd sizes=$(SIZES) -rd out=$@
 
 # Extracted netlists for the project's own benches; signoff extracts again in its own run.
 extract: $(CELLS:%=build/extracted/%.spice)
@@ -53,8 +55,9 @@ build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice signoff/vga.toml
 # a dummy unit tied to vss at both ends of every row of the ladder (rules/ladder_dummies.py). LVS merges the ladder's
 # series units and lets 1 % pass, so rules/ladder_string.py counts them one by one in the extracted netlist.
 rules: layout extract
-	for cell in $(CELLS); do klayout -zz -r rules/guard_ring.py -rd gds=build/gds/$$cell.gds -rd cell=$$cell || exit 1; done
-	klayout -zz -r rules/ladder_dummies.py -rd gds=build/gds/lunt_ladder.gds -rd cell=lunt_ladder
+	mkdir -p build/tmp/rules
+	for cell in $(CELLS); do TMPDIR=$(CURDIR)/build/tmp/rules klayout -zz -r rules/guard_ring.py -rd gds=build/gds/$$cell.gds -rd cell=$$cell || exit 1; done
+	TMPDIR=$(CURDIR)/build/tmp/rules klayout -zz -r rules/ladder_dummies.py -rd gds=build/gds/lunt_ladder.gds -rd cell=lunt_ladder
 	python3 rules/ladder_string.py build/extracted/lunt_ladder.spice $(SIZES)
 
 # The committed copies of written views and of the sizes (signoff's [[rebuilt]] holds them equal to the built ones).

@@ -488,3 +488,45 @@ error can pass it.
      - rules/ladder_string.py walks the extracted netlist unit by unit from the input to the output and checks the
        total, each tap's position and each unit's w, l and b against the sizes; make rules runs it.
      - tests/ladder_string.test, with a copy one unit short in that segment that must fail.
+
+Runs of lunt_ladder at DC
+-------------------------
+
+The runs of the extracted lunt_ladder at every code and corner (benches/ladder_dc.sp, report
+blocks/lunt_vga/ladder-dc.md) gave three findings, two in the bench and one in the tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - K1
+     - The triode tables' R_on is VDS / ID at VDS = 10 mV, interpolated linearly in VSB. At ss_cold the PMOS of a
+       switch sits at VSB 0.48 V and VSG 0.6 V, close to its threshold, and the tables give 8023 ohm for the
+       5 um / 10 um gate against 6691 ohm small-signal on the extracted cell (0.833, past the 15 % limit). A direct
+       run of the PMOS alone gives 6940 ohm small-signal, 7871 ohm as a 10 mV chord and 6239 and 11476 ohm at the
+       grid's VSB 0.4 and 0.6 V, so the chord accounts for 13 % and the interpolation for 6 %. The other corners are
+       within 3 to 7 %.
+     - low
+     - None yet. The error makes the switches larger than they need be, never smaller, so no pole or noise share is
+       underestimated. Tables at a smaller VDS and interpolation of ln(R_on) would shrink the switches of codes 7
+       and 8 and change every view after them. Open in signoff/pending as lunt:check:ladder_switch_ron.
+     - blocks/lunt_vga/ladder-dc.md, switch on-resistance at ss_cold; tests/ladder_dc.test, extracted-tt.
+   * - K2
+     - The off switches' junctions leak into the taps and into sum at 125 C. A single DC point read code 0's ratio
+       as 1.0144 at ss_hot against the 1.0044 of its taps (0.086 dB), although the units are identical.
+     - medium
+     - The deck reads each ratio from two runs with the string's ends swapped, so a leakage that does not depend on
+       the 40 mV between them cancels. Code 0 then reads 1.00433 at ss_hot.
+     - tests/ladder_dc.test, deck-hand, with 50 nA into sum in the stand-in.
+   * - K3
+     - ngspice's default tolerances moved code 8's ratio at ss_cold by 0.015 %, and a test current of +-2 uA into
+       sum moved the tap by +-27 mV at ss_cold, so that the same switch read 7201 to 7808 ohm over codes 0 to 6.
+     - medium
+     - The deck sets reltol 1e-6, vntol 1e-10 and abstol 1e-14 and injects +-0.2 uA, which reads within 0.1 % of
+       +-0.05 uA.
+     - blocks/lunt_vga/ladder-dc.md: the seven codes with one switch size agree within 0.1 % at every corner.

@@ -582,7 +582,8 @@ proc lunt::check::sim {root config bench corner schematic at} {
     if {![regexp -line {runs in (\S+)\s*$} $output -> folder]} {
         error "$bench at $corner: signoff sim ran no deck: [string trim [lindex [split [string trim $output] \n] end]]"
     }
-    set logs [glob -nocomplain -directory [file join $root $folder $bench] "${corner}_*/run.log"]
+    # a run with --at parameters has a folder CORNER_<values>, one without them the folder CORNER
+    set logs [glob -nocomplain -directory [file join $root $folder $bench] "${corner}_*/run.log" "${corner}/run.log"]
     if {[llength $logs] != 1} { error "$bench at $corner: [llength $logs] run logs in $folder" }
     if {[regexp -line "^$bench $corner \[^:\]*: (ngspice: .*|the measure .*)$" $output -> reason]} {
         error "$bench at $corner: $reason"

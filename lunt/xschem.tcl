@@ -231,7 +231,8 @@ proc lunt::xschem::attributes {props} {
     return $found
 }
 
-# The kit devices of a template: a dict name => {symbol props_start attributes}, in file order.
+# The kit devices of a template: a dict name => {symbol props_start attributes optional record_start record_end}, in
+# file order. A device marked lunt_optional=true may be left out of the sizes.
 proc lunt::xschem::template_devices {text file} {
     variable symbols
     set devices [dict create]
@@ -248,6 +249,7 @@ proc lunt::xschem::template_devices {text file} {
         set names [lmap a $attrs {if {[lindex $a 0] eq "name"} {lindex $a 1} else continue}]
         if {[llength $names] != 1} { fail "template [shown $file]: an instance of $symbol has [llength $names] names" }
         set name [lindex $names 0]
+        set vector {}
         if {[string first "\[" $name] >= 0} {
             set vector [vector_name $name]
             if {![llength $vector]} { fail "template [shown $file]: device $name is a vector instance lunt schematic cannot size; it must be named NAME\[H:0\]" }
@@ -255,7 +257,18 @@ proc lunt::xschem::template_devices {text file} {
         }
         if {![dict exists $symbols $symbol]} { fail "template [shown $file]: device $name is a $symbol, which lunt schematic cannot size" }
         if {[dict exists $devices $name]} { fail "template [shown $file]: device $name is drawn twice" }
-        dict set devices $name [list $symbol $pstart $attrs]
+
+        # Optional mark
+        set marks [lmap a $attrs {if {[lindex $a 0] eq "lunt_optional"} {lindex $a 1} else continue}]
+        if {[llength $marks] > 1} { fail "template [shown $file]: device $name sets lunt_optional [llength $marks] times; it must set it once" }
+        if {[llength $marks] && [lindex $marks 0] ne "true"} {
+            fail "template [shown $file]: device $name has lunt_optional='[lindex $marks 0]'; the only value it takes is true"
+        }
+        # A vector left out would leave its bus labels behind.
+        if {[llength $marks] && [llength $vector]} {
+            fail "template [shown $file]: device $name is a vector instance, which cannot be marked lunt_optional"
+        }
+        dict set devices $name [list $symbol $pstart $attrs [llength $marks] $start $end]
     }
     return $devices
 }
@@ -329,8 +342,8 @@ proc lunt::xschem::value {attribute given where} {
     return [expr {round($x)}]
 }
 
-# Returns the text of the sized schematic of CELL: the template's text with the size values replaced and the note
-# added. Nothing is written.
+# Returns the text of the sized schematic of CELL: the template's text with the size values replaced, the optional
+# devices that the sizes leave out removed, and the note added. Nothing is written.
 proc lunt::xschem::sized_text {template sizes_file sizes cell} {
     variable symbols
     set problem [not_a_file $template]
@@ -339,6 +352,16 @@ proc lunt::xschem::sized_text {template sizes_file sizes cell} {
     set devices [template_devices $text $template]
     if {![dict exists $sizes cells $cell devices]} { fail "sizes file [shown $sizes_file] has no cell $cell" }
     set given [dict get $sizes cells $cell devices]
+
+    # Optional devices the sizes leave out, each record removed with its line end
+    set edits {}
+    dict for {name device} $devices {
+        lassign $device symbol pstart attrs optional start end
+        if {!$optional || [dict exists $given $name]} continue
+        if {[string index $text [expr {$end + 1}]] eq "\n"} { incr end }
+        lappend edits [list $start $end ""]
+        dict unset devices $name
+    }
 
     set unsized [lmap name [dict keys $devices] {if {[dict exists $given $name]} continue; set name}]
     if {[llength $unsized]} {
@@ -351,7 +374,6 @@ proc lunt::xschem::sized_text {template sizes_file sizes cell} {
               [expr {[llength $undrawn] > 1 ? "are" : "is"}] not in template [shown $template]"
     }
 
-    set edits {}
     set counts [dict create]
     set highs [dict create]
     dict for {name device} $devices {

@@ -36,70 +36,14 @@ A cell with no device fails. A missing or unreadable GDS, an unknown cell or a m
 import os
 import sys
 
-try:
-    import pya
-except ImportError:  # a Python with the klayout package but no pya alias
-    import klayout.db as pya
+# the shared modules beside this script, from any current folder
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-GDS_HEADER = b"\x00\x06\x00\x02"   # the first record of every GDS stream: HEADER, 6 bytes, type 0x00 0x02
+from layout_cell import pya, region, run, texts  # noqa: E402
+
 ACTIV, GATPOLY, CONT, METAL1, METAL1_PIN, METAL1_LABEL, PSD, NWELL = (
     (1, 0), (5, 0), (6, 0), (8, 0), (8, 2), (8, 25), (14, 0), (31, 0))
 VSS = "vss"
-
-
-class Refusal(Exception):
-    """An input the check cannot judge: reported on stderr, exit 2."""
-
-
-def arguments():
-    """(gds, cell) from klayout -rd gds=... -rd cell=..., or from the command line of a plain Python."""
-    if hasattr(pya, "Application"):
-        values = globals()
-        gds, cell = values.get("gds"), values.get("cell")
-        if not gds or not cell:
-            raise Refusal("usage: klayout -zz -r rules/guard_ring.py -rd gds=PATH -rd cell=NAME")
-        return gds, cell
-    if len(sys.argv) != 3:
-        raise Refusal("usage: python3 rules/guard_ring.py PATH NAME")
-    return sys.argv[1], sys.argv[2]
-
-
-def read_cell(path, name):
-    if not os.path.isfile(path):
-        raise Refusal(f"no GDS file at {path}")
-    try:
-        with open(path, "rb") as handle:
-            head = handle.read(4)
-    except OSError as error:
-        raise Refusal(f"cannot read {path}: {error.strerror}")
-    if head != GDS_HEADER:
-        raise Refusal(f"{path} is not a GDS stream: it does not begin with a GDS HEADER record")
-    for index in list(pya.Library.library_ids()):
-        library = pya.Library.library_by_id(index)
-        if library is not None:
-            library.unregister()
-    layout = pya.Layout()
-    try:
-        layout.read(path)
-    except Exception as error:  # KLayout raises RuntimeError with the reader's message
-        message = str(error).splitlines()[0] if str(error) else type(error).__name__
-        raise Refusal(f"cannot read {path} as GDS: {message}")
-    if not layout.has_cell(name):
-        tops = ", ".join(sorted(c.name for c in layout.top_cells())) or "none"
-        raise Refusal(f"no cell {name} in {path} (its top cells: {tops})")
-    return layout, layout.cell(name)
-
-
-def region(layout, cell, spec):
-    index = layout.find_layer(*spec)
-    result = pya.Region() if index is None else pya.Region(cell.begin_shapes_rec(index))
-    result.min_coherence = True
-    return result.merged(True, 0)
-
-
-def texts(layout, cell, spec):
-    index = layout.find_layer(*spec)
-    return pya.Texts() if index is None else pya.Texts(cell.begin_shapes_rec(index))
 
 
 def holes_of(polygon):
@@ -196,23 +140,8 @@ def check(layout, cell, name):
     return findings, len(devices)
 
 
-def main():
-    try:
-        path, name = arguments()
-        layout, cell = read_cell(path, name)
-    except Refusal as refusal:
-        sys.stderr.write(f"guard_ring: error: {refusal}\n")
-        sys.stderr.flush()
-        return 2
-    findings, count = check(layout, cell, name)
-    for finding in findings:
-        print(f"guard_ring: {name}: {finding}")
-    if findings:
-        print(f"guard_ring: {name}: FAIL, {len(findings)} finding{'' if len(findings) == 1 else 's'}")
-    else:
-        print(f"guard_ring: {name}: PASS, {count} device{'' if count == 1 else 's'} inside one ring tied to vss")
-    sys.stdout.flush()
-    return 1 if findings else 0
+def passed(count):
+    return f"{count} device{'' if count == 1 else 's'} inside one ring tied to vss"
 
 
-sys.exit(main())
+sys.exit(run("guard_ring", globals(), check, passed))

@@ -25,9 +25,7 @@ import json
 import math
 import sys
 
-
-class Refusal(Exception):
-    """An input the check cannot judge: reported on stderr, exit 2."""
+from rule_report import Refusal, refused, report
 
 
 def read_text(path, what):
@@ -163,19 +161,10 @@ def main(argv):
         count, taps, unit = read_sizes(argv[2])
         units = units_of(argv[1], cell)
     except Refusal as refusal:
-        sys.stderr.write(f"ladder_string: error: {refusal}\n")
-        sys.stderr.flush()
-        return 2
+        return refused("ladder_string", refusal)
     findings, walked, dummies = check(units, count, taps, unit)
-    for finding in findings:
-        print(f"ladder_string: {cell}: {finding}")
-    if findings:
-        print(f"ladder_string: {cell}: FAIL, {len(findings)} finding{'' if len(findings) == 1 else 's'}")
-    else:
-        print(f"ladder_string: {cell}: PASS, {walked} units from in to out, taps as the sizes give, "
-              f"{dummies} dummies on vss")
-    sys.stdout.flush()
-    return 1 if findings else 0
+    return report("ladder_string", cell, findings,
+                  f"{walked} units from in to out, taps as the sizes give, {dummies} dummies on vss")
 
 
 if __name__ == "__main__":

@@ -14,6 +14,8 @@ set env(TMPDIR) [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
 set runs 0
 file delete -force $tmp
 file mkdir $tmp
+# the kit's PCell library writes fixed file names under TMPDIR, so the klayout runs here use a folder of their own
+set env(TMPDIR) $tmp
 set built [file join $tmp lunt_ota.gds]
 
 proc spit {path bytes} {

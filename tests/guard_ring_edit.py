@@ -127,11 +127,12 @@ def gate_centres(ly, cell, box=None, trans=None):
     return [(p.bbox().center().x * ly.dbu, p.bbox().center().y * ly.dbu) for p in gates.each()]
 
 
-def lowest_nmos(ly, top):
-    nmos = [i for i in top.each_inst() if ly.cell(i.cell_index).basic_name() == "nmos"]
-    if not nmos:
-        raise RuntimeError("no nmos PCell instance in the source cell")
-    return min(nmos, key=lambda i: (i.trans.disp.y, i.trans.disp.x))
+def lowest_instance(ly, top, pcell):
+    """The top cell's instance of the PCell with the lowest (y, x) origin."""
+    found = [i for i in top.each_inst() if ly.cell(i.cell_index).basic_name() == pcell]
+    if not found:
+        raise RuntimeError(f"no {pcell} PCell instance in the source cell")
+    return min(found, key=lambda i: (i.trans.disp.y, i.trans.disp.x))
 
 
 def moved_away(ly, top, inst):
@@ -141,25 +142,18 @@ def moved_away(ly, top, inst):
     return pya.Trans(inst.trans.rot, inst.trans.is_mirror(), x, inst.trans.disp.y)
 
 
-def lowest_ptap1(ly, top):
-    bars = [i for i in top.each_inst() if ly.cell(i.cell_index).basic_name() == "ptap1"]
-    if not bars:
-        raise RuntimeError("no ptap1 PCell instance in the source cell")
-    return min(bars, key=lambda i: (i.trans.disp.y, i.trans.disp.x))
-
-
 def expected(src, name, edit):
     """The gate centres that the edit puts outside the ring, from box queries on the source."""
     ly, top = read_flat(src, name)
     if edit == "move":
-        inst = lowest_nmos(ly, top)
+        inst = lowest_instance(ly, top, "nmos")
         return gate_centres(ly, ly.cell(inst.cell_index), trans=moved_away(ly, top, inst))
     pieces = pieces_across(ly, top)
     if edit in ("gap", "m1cut"):
         opened = [0]
     elif edit == "pcell_activ":
         # the pieces drawn by instances of the cleared ptap1 cell; only the outermost ones open a hole
-        bar = lowest_ptap1(ly, top).cell_index
+        bar = lowest_instance(ly, top, "ptap1").cell_index
         spans = [i.bbox() for i in top.each_inst() if i.cell_index == bar]
         cleared = [n for n, p in enumerate(pieces) if any(b.contains(p.center()) for b in spans)]
         if not cleared or any(0 < n < len(pieces) - 1 for n in cleared):
@@ -199,13 +193,13 @@ def edit_copy(src, name, edit, path):
     ly, top = read_flat(src, name)
     note = ""
     if edit == "pcell_activ":
-        bar = ly.cell(lowest_ptap1(ly, top).cell_index)
+        bar = ly.cell(lowest_instance(ly, top, "ptap1").cell_index)
         uses = sum(1 for i in top.each_inst() if i.cell_index == bar.cell_index())
         bar.shapes(ly.layer(*L_ACTIV)).clear()
         ly.write(path)
         return f"cleared Activ inside the PCell cell {bar.name} ({uses} instances), not flattened"
     if edit == "move":
-        inst = lowest_nmos(ly, top)
+        inst = lowest_instance(ly, top, "nmos")
         old = inst.trans.disp
         ng = ly.cell(inst.cell_index).pcell_parameters_by_name()["ng"]
         trans = moved_away(ly, top, inst)

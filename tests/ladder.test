@@ -219,7 +219,7 @@ test ladder-write-1 {the written R8 is the vector R8[25:0] with the bus r8[24:0]
     join [concat [regexp -all -inline {name=R8\[[0-9:]+\]} $text] [regexp -all -inline {lab=[^\s\}]*r8\[[^\s\}]*} $text]]
 } -result {name=R8[25:0] lab=in,r8[24:0] lab=r8[24:0],tap8}
 
-test ladder-write-2 {the written lunt_ladder, note line, vector lengths, buses and sizes taken out, equals its template with the same taken out} -constraints built -body {
+test ladder-write-2 {the written lunt_ladder, note line, vector lengths, buses and sizes taken out, equals its template with the same taken out and without CF7 and CF8, which the sizes leave out} -constraints built -body {
     set strip {{text} {
         regsub -all {(^|[\s\{])(w|l|ng|m|b)=[^\s\{\}]*} $text {\1\2=} text
         regsub -all {\[[0-9]+:0\]} $text {[]} text
@@ -230,7 +230,11 @@ test ladder-write-2 {the written lunt_ladder, note line, vector lengths, buses a
     if {$note ne "* written by lunt schematic from lunt/topology/fd_miller/lunt_ladder.sch and tests/cases/sizes-ladder.json; do not edit"} {
         error "line 2 is '$note'"
     }
-    expr {[apply $strip [join [lreplace $written 1 1] \n]] eq [apply $strip [slurp $template]]}
+    set drawn [slurp $template]
+    if {[regsub -all {C \{sg13g2_pr/cap_cmim\.sym\} [^\{]*\{name=CF[78]\n[^\}]*\}\n} $drawn {} drawn] != 2} {
+        error "the template does not draw CF7 and CF8 once each"
+    }
+    expr {[apply $strip [join [lreplace $written 1 1] \n]] eq [apply $strip $drawn]}
 } -result 1
 
 test ladder-write-3 {the written lunt_ladder symbol is the template's symbol, byte for byte} -constraints built -body {
@@ -308,6 +312,83 @@ test ladder-refuse-6 {a template label holding only a bus, which a count of 1 wo
     set file [sizes_copy bus-only {("R7": \{[^\}]*"count": )10,} {\11,}]
     list [catch {lunt::xschem::schematic $file [file join $tmp bus-only out] lunt_ladder $folder} message] $message
 } -match glob -result {1 {template */lunt_ladder.sch: label r7\[0:0\] of lunt_ladder: the label holds only the bus r7, which a count of 1 leaves empty}}
+
+# --- optional caps: the template draws CF0..CF8, the sizes list those of a side above 0 ---
+
+# The caps of a written schematic, and the XCF instances of its netlist: name => {nodes model w l} in um.
+proc written_caps {schematic netlist} {
+    set names [lmap {- name} [regexp -all -inline {\{name=(CF[0-9]+)\n} [slurp $schematic]] {set name}]
+    set caps {}
+    dict for {name instance} [lunt::xschem::subckt_instances $netlist lunt_ladder] {
+        if {![string match XCF* $name]} continue
+        lassign $instance nodes model params
+        lappend caps $name [list $nodes $model [lunt::xschem::microns [dict get $params w]] [lunt::xschem::microns [dict get $params l]]]
+    }
+    list $names $caps
+}
+
+test ladder-optional-1 {every CF of the template is marked lunt_optional=true, and the netlist of the sizes' caps carries no such attribute} -constraints built -body {
+    set marked [regexp -all -inline {\{name=CF[0-9]\nlunt_optional=true\n} [slurp $template]]
+    list [llength $marked] [regexp -nocase {optional} [slurp $netlist]]
+} -result {9 0}
+
+test ladder-optional-2 {a copy of the sizes without CF6 (ladder.feedback_caps[6] 0) writes a schematic and a netlist without CF6, which agree with the sizes} -body {
+    set file [sizes_copy no-cf6 {,\s*"CF6": \{[^\}]*\}} {}]
+    spit $file [regsub {("feedback_caps": \[(?:[^,\]]*,){6}\s*)17\.0} [slurp $file] {\10.0}]
+    set out [file join $tmp no-cf6]
+    lunt::xschem::schematic $file [file join $out xschem] lunt_ladder
+    set spice [recipe_netlist [file join $out xschem lunt_ladder.sch] [file join $out netlist]]
+    concat [written_caps [file join $out xschem lunt_ladder.sch] $spice] [list [lunt::xschem::ladder_problems [lunt::xschem::read_sizes $file] $spice]]
+} -result {{CF0 CF1 CF2 CF3 CF4 CF5} {XCF0 {{tap0 out} cap_cmim 43 43} XCF1 {{tap1 out} cap_cmim 36.5 36.5} XCF2 {{tap2 out} cap_cmim 31.5 31.5} XCF3 {{tap3 out} cap_cmim 27 27} XCF4 {{tap4 out} cap_cmim 23 23} XCF5 {{tap5 out} cap_cmim 19.5 19.5}} {}}
+
+test ladder-optional-3 {a copy of the sizes with a CF7 of side 10 um (ladder.feedback_caps[7] 10) writes CF7 from tap7 (plus) to out (minus), w = l = 10e-6 in the netlist} -body {
+    set cf7 {"CF7": {"model": "cap_cmim", "plus": "tap7", "minus": "out", "w": 10.0, "l": 10.0, "m": 1, "role": "feedback capacitor of code 7, out to tap7"}}
+    set file [sizes_copy cf7 {("CF6": \{[^\}]*\})} "\\1,\n$cf7"]
+    spit $file [regsub {("feedback_caps": \[(?:[^,\]]*,){7}\s*)0\.0} [slurp $file] {\110.0}]
+    set out [file join $tmp cf7]
+    lunt::xschem::schematic $file [file join $out xschem] lunt_ladder
+    set spice [recipe_netlist [file join $out xschem lunt_ladder.sch] [file join $out netlist]]
+    set line [lsearch -inline -regexp [split [slurp $spice] \n] {^XCF7 }]
+    lassign [dict get [lunt::xschem::subckt_instances $spice lunt_ladder] XCF7] nodes model params
+    list $line $nodes [format %g [expr {[lunt::xschem::microns [dict get $params w]] * 1e-6}]] [format %g [expr {[lunt::xschem::microns [dict get $params l]] * 1e-6}]] \
+        [lunt::xschem::ladder_problems [lunt::xschem::read_sizes $file] $spice]
+} -result {{XCF7 tap7 out cap_cmim w=10u l=10u m=1} {tap7 out} 1e-05 1e-05 {}}
+
+test ladder-optional-4 {a switch (MN3, not marked optional) removed from the sizes still fails, and nothing is written} -body {
+    set file [sizes_copy no-mn3 {,\s*"MN3": \{[^\}]*\}} {}]
+    set out [file join $tmp no-mn3 out]
+    list [catch {lunt::xschem::schematic $file $out lunt_ladder} message] $message [file exists $out]
+} -result [list 1 "template lunt/topology/fd_miller/lunt_ladder.sch: device MN3 of lunt_ladder has no size in [file join $tmp no-mn3 sizes.json]" 0]
+
+test ladder-optional-5 {a CF9 in the sizes, which the template does not draw, still fails} -body {
+    set cf9 {"CF9": {"model": "cap_cmim", "plus": "tap8", "minus": "out", "w": 10.0, "l": 10.0, "m": 1}}
+    set file [sizes_copy cf9 {("CF6": \{[^\}]*\})} "\\1,\n$cf9"]
+    list [catch {lunt::xschem::schematic $file [file join $tmp cf9 out] lunt_ladder} message] $message
+} -result [list 1 "sizes file [file join $tmp cf9 sizes.json]: device CF9 of lunt_ladder is not in template lunt/topology/fd_miller/lunt_ladder.sch"]
+
+# Marks refused: the line that replaces CF3's lunt_optional=true, and the reason.
+foreach {id line reason} {
+    1 lunt_optional=ture   {device CF3 has lunt_optional='ture'; the only value it takes is true}
+    2 lunt_optional=True   {device CF3 has lunt_optional='True'; the only value it takes is true}
+    3 lunt_optional=       {device CF3 has lunt_optional=''; the only value it takes is true}
+    4 "lunt_optional=true\nlunt_optional=true" {device CF3 sets lunt_optional 2 times; it must set it once}
+} {
+    test ladder-optional-refuse-$id "a template with CF3 marked [string map {\n { }} $line] is refused, whether the sizes list CF3 or not, and nothing is written" -body {
+        set folder [template_copy mark-$id {(name=CF3\n)lunt_optional=true$} "\\1$line"]
+        set without [sizes_copy mark-$id {,\s*"CF3": \{[^\}]*\}} {}]
+        set results {}
+        foreach file [list $sizes_file $without] {
+            set out [file join $tmp mark-$id out]
+            lappend results [catch {lunt::xschem::schematic $file $out lunt_ladder $folder} message] $message [file exists $out]
+        }
+        set results
+    } -result [list 1 "template [file join $tmp mark-$id topology lunt_ladder.sch]: $reason" 0 1 "template [file join $tmp mark-$id topology lunt_ladder.sch]: $reason" 0]
+}
+
+test ladder-optional-refuse-5 {a vector instance (R7) marked lunt_optional=true is refused, since its bus labels would stay behind} -body {
+    set folder [template_copy mark-vector {(\{name=R7\[1:0\])$} "\\1\nlunt_optional=true"]
+    list [catch {lunt::xschem::schematic $sizes_file [file join $tmp mark-vector out] lunt_ladder $folder} message] $message
+} -result [list 1 "template [file join $tmp mark-vector topology lunt_ladder.sch]: device R7 is a vector instance, which cannot be marked lunt_optional"]
 
 # --- the sizer's device list (lunt/topology/fd_miller/lunt_ladder.tcl) ---
 

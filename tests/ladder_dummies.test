@@ -10,10 +10,11 @@ if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
 set env(KLAYOUT_PATH) [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
 set tmp [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] lunt-ladder-dummies-test-[pid]]
-set env(TMPDIR) [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
 set runs 0
 file delete -force $tmp
 file mkdir $tmp
+# the kit's PCell library writes fixed file names under TMPDIR, so the klayout runs here use a folder of their own
+set env(TMPDIR) $tmp
 set built [file join $tmp lunt_ladder.gds]
 
 proc spit {path bytes} {

@@ -14,6 +14,8 @@ set tmpdir [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
 set tmp [file join $tmpdir lunt-layout-test-[pid]]
 file delete -force $tmp
 file mkdir $tmp
+# the kit's PCell library writes fixed file names under TMPDIR, so the klayout runs here use a folder of their own
+set env(TMPDIR) $tmp
 set small [file join $root tests cases sizes-small.json]
 set large [file join $root tests cases sizes-large.json]
 set sizer [file join $root tests cases sizes-sizer.json]

@@ -123,6 +123,25 @@ proc hand_loop {args} {
     return $result
 }
 
+# The quantisation of equation 2 with the nominal gains, as the ladder's issue gives it by hand: the best count up to
+# 234 units is 234 at 0.0957 dB, up to 538 it is 538 at 0.0286 dB.
+test size-ladder-best-hand {the best counts up to 234 and 538 units and their worst quantisation error} -body {
+    set gains {}
+    foreach k {0 1 2 3 4 5 6 7 8} { dict set gains $k [lunt::topology::fd_miller::gain $k] }
+    lmap bound {234 538} {
+        lassign [lunt::topology::fd_miller::ladder_best $gains 10 $bound] count - - worst
+        list $count [format %.4f $worst]
+    }
+} -result {{234 0.0957} {538 0.0286}}
+
+test size-ladder-count-least {the count chosen is the least that meets the quantisation target, just past it the one before fails} -body {
+    set gains {}
+    foreach k {0 1 2 3 4 5 6 7 8} { dict set gains $k [lunt::topology::fd_miller::gain $k] }
+    set found [lunt::topology::fd_miller::ladder_count $gains 300 900]
+    set count [lindex $found 0]
+    list [expr {[lindex $found 3] <= 0.05}] [expr {[lunt::topology::fd_miller::ladder_count $gains 300 [expr {$count - 1}]] eq ""}]
+} -result {1 1}
+
 test size-cmfb-loop-hand {the common-mode loop of an integrator crosses at A_cmfb gm3 / (2 pi Cc) = 159.15 MHz within 1 %, margin 90 deg within 0.5 deg} -body {
     if {$loaded} { return "no tables" }
     set r [hand_loop]

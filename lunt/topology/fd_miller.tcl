@@ -1692,6 +1692,21 @@ proc lunt::topology::fd_miller::log_equations {d ev corners} {
         set loss [expr {[dict exists $d ladder loss] ? [num [dict get $d ladder loss $k] 5] : "-"}]
         say "| $k | [num [gain $k]] | $loss | [dict get $d ladder n $k] | [num [dict get $d ladder quantisation $k] 3] |"
     }
+
+    # the count against area
+    variable ladder_counts
+    lassign $ladder_counts from to
+    set aimed {}
+    foreach k {0 1 2 3 4 5 6 7 8} {
+        dict set aimed $k [expr {[dict exists $d ladder loss] ? [gain $k] / [dict get $d ladder loss $k] : [gain $k]}]
+    }
+    set unit_area [expr {2.0 * [dict get $d ladder w] * [dict get $d ladder l]}]
+    say "" "N is the least count from $from to $to whose worst quantisation error is within its target of [format %g [target quantisation_db]] dB, and so the least area. The best count up to each bound, for the same G'(k):" "" \
+        "| N up to | best N | worst quantisation (dB) | units of both sides (um2) |" "|---|---|---|---|"
+    foreach bound {250 300 400 500 600 700 800 900} {
+        lassign [ladder_best $aimed 10 $bound] count - - worst
+        say "| $bound | $count | [num $worst 3] | [num [expr {$count * $unit_area}]] |"
+    }
     say "" {*}$header
     set n8 [dict get $d ladder n 8]
     say [figure_row $ev $corners "R_u" ohm 1.0 "expr {\[dict get \$e code 8 net ra\] / $n8}"]

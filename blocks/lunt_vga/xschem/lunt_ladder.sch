@@ -13,13 +13,14 @@ T {A string of identical unit rppd runs from in to out. Each of the ten segments
 its units chained over a bus named after it (R8[n-1:0] over r8[n-2:0]), so that its unit count is the vector's length.
 The tap of code k reaches the OTA's input sum through a transmission gate (MNk gate selk, MPk gate selbk) that
 carries no DC current. CFk runs from out to tapk and is switched in with its tap.
+Each CFk is marked lunt_optional=true, so that lunt schematic leaves out a cap the sizes do not list.
 Drawn as the template lunt/topology/fd_miller/lunt_ladder.sch, whose sizes and vector lengths are placeholders;
 lunt schematic writes the lengths and the buses from the counts of the sizes file.
 Port order (lunt_ladder.sym): in out sum sel0..sel8 selb0..selb8 vdd vss.} -200 -470 0 0 0.25 0.25 {}
 T {ports} -220 -340 0 0 0.3 0.3 {}
 T {segments R8 (in to tap8) to R0 (tap1 to tap0), RF (tap0 to out)} 60 -240 0 0 0.25 0.25 {}
 T {switches MN0..MN8, MP0..MP8} 60 60 0 0 0.25 0.25 {}
-T {feedback capacitors CF0..CF6} 60 560 0 0 0.25 0.25 {}
+T {feedback capacitors CF0..CF8, each left out where the sizes give none} 60 560 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -200 -300 0 0 {name=p1 lab=in}
 C {devices/iopin.sym} -220 -270 0 0 {name=p2 lab=out}
 C {devices/iopin.sym} -220 -240 0 0 {name=p3 lab=sum}
@@ -278,6 +279,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 100 500 0 0 {name=CF0
+lunt_optional=true
 model=cap_cmim
 w=43u
 l=43u
@@ -285,6 +287,7 @@ m=1
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 240 500 0 0 {name=CF1
+lunt_optional=true
 model=cap_cmim
 w=36.5u
 l=36.5u
@@ -292,6 +295,7 @@ m=1
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 380 500 0 0 {name=CF2
+lunt_optional=true
 model=cap_cmim
 w=31.5u
 l=31.5u
@@ -299,6 +303,7 @@ m=1
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 520 500 0 0 {name=CF3
+lunt_optional=true
 model=cap_cmim
 w=27u
 l=27u
@@ -306,6 +311,7 @@ m=1
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 660 500 0 0 {name=CF4
+lunt_optional=true
 model=cap_cmim
 w=23u
 l=23u
@@ -313,6 +319,7 @@ m=1
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 800 500 0 0 {name=CF5
+lunt_optional=true
 model=cap_cmim
 w=19.5u
 l=19.5u
@@ -320,6 +327,7 @@ m=1
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 940 500 0 0 {name=CF6
+lunt_optional=true
 model=cap_cmim
 w=17u
 l=17u
@@ -432,3 +440,7 @@ C {devices/lab_pin.sym} 800 470 0 0 {name=l103 sig_type=std_logic lab=tap5}
 C {devices/lab_pin.sym} 800 530 0 0 {name=l104 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 940 470 0 0 {name=l105 sig_type=std_logic lab=tap6}
 C {devices/lab_pin.sym} 940 530 0 0 {name=l106 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 1080 470 0 0 {name=l107 sig_type=std_logic lab=tap7}
+C {devices/lab_pin.sym} 1080 530 0 0 {name=l108 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 1220 470 0 0 {name=l109 sig_type=std_logic lab=tap8}
+C {devices/lab_pin.sym} 1220 530 0 0 {name=l110 sig_type=std_logic lab=out}

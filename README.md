@@ -45,9 +45,10 @@ signoff/pending, the one list of open items; CI prints it on every run.
 - blocks/lunt_vga/: the datasheet, sizes.json and sizing-log.md (copies of lunt size's output), check.md (lunt
   check's report: the sizer's GBW, noise and currents against signoff sim at three corners), sizing-check.md (the
   extracted cells against the log's predictions), cm-tone-check.md (the output common mode, THD and the sense's
-  slope under the thd row's tone on the extracted cells), the hand calculation and its sizes, the layout scripts
-  (layout/), written schematics. sizing-check.md and cm-tone-check.md are written on request by
-  benches/ota_loop.tcl and benches/cm_tone.tcl; each names its command in its first line.
+  slope under the thd row's tone on the extracted cells), ladder-dc.md (each code's tap ratio and switch
+  on-resistance of the extracted lunt_ladder at every corner), the hand calculation and its sizes, the layout
+  scripts (layout/), written schematics. sizing-check.md, cm-tone-check.md and ladder-dc.md are written on request
+  by benches/ota_loop.tcl, benches/cm_tone.tcl and benches/ladder_dc.tcl; each names its command.
 - benches/: ngspice decks. rules/: own layout rule checks. benchmarks/: timing scripts, run on request.
 - doc/design_review.rst: each review finding, its severity, its fix and the test or run that covers it.
 - signoff/: vga.toml, vga.limits.toml (locked), pending.

@@ -71,6 +71,19 @@ Each side is one string of N = 459 identical rppd units of 4.0 x 0.5 um; the uni
 | 7 | 11.22 | 0.96026 | 36 | 0.0485 |
 | 8 | 15.85 | 0.94634 | 26 | -0.0488 |
 
+N is the least count from 300 to 900 whose worst quantisation error is within its target of 0.05 dB, and so the least area. The best count up to each bound, for the same G'(k):
+
+| N up to | best N | worst quantisation (dB) | units of both sides (um2) |
+|---|---|---|---|
+| 250 | 229 | 0.0827 | 916.0 |
+| 300 | 229 | 0.0827 | 916.0 |
+| 400 | 357 | 0.0541 | 1428 |
+| 500 | 495 | 0.0444 | 1980 |
+| 600 | 532 | 0.0354 | 2128 |
+| 700 | 623 | 0.0328 | 2492 |
+| 800 | 763 | 0.0238 | 3052 |
+| 900 | 763 | 0.0238 | 3052 |
+
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf | fs | binding |
 |---|---|---|---|---|---|---|---|---|
 | R_u (ohm) | 49.9 | 52.24 | 53.92 | 45.63 | 47.5 | 49.9 | 49.9 |  |
