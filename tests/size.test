@@ -123,7 +123,7 @@ proc hand_loop {args} {
     return $result
 }
 
-# The quantisation of equation 2 with the nominal gains, as the ladder's issue gives it by hand: the best count up to
+# The quantisation of equation 2 with the nominal gains, at the figures the ladder's issue quotes: the best count up to
 # 234 units is 234 at 0.0957 dB, up to 538 it is 538 at 0.0286 dB.
 test size-ladder-best-hand {the best counts up to 234 and 538 units and their worst quantisation error} -body {
     set gains {}

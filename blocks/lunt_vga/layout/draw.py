@@ -1,6 +1,7 @@
 # draw.py: sizes rules, drawing primitives and mirrored MOS rows for lunt_vga's layout scripts (um, 1 nm grid)
 import json
 import math
+import sys
 
 import pya
 
@@ -22,6 +23,15 @@ TRACK_0 = 0.45     # from the bottom of the diffusion to the lowest source/drain
 
 class SizesError(Exception):
     """A sizes file the layout scripts refuse."""
+
+
+def run(cell, main):
+    """Runs a layout script's main; refused sizes end it with one line and exit 1."""
+    try:
+        main()
+    except SizesError as error:
+        sys.stderr.write(f"{cell}: sizes refused: {error}\n")
+        sys.exit(1)
 
 
 def um(value):

@@ -7,7 +7,7 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)) if "__file__" in globals() else "blocks/lunt_vga/layout")
 import draw  # noqa: E402
-from draw import FINGER_W, PITCH, SizesError, require  # noqa: E402
+from draw import FINGER_W, PITCH, require  # noqa: E402
 
 CELL = "lunt_ladder"
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
@@ -428,8 +428,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except SizesError as error:
-        sys.stderr.write(f"{CELL}: sizes refused: {error}\n")
-        sys.exit(1)
+    draw.run(CELL, main)
