@@ -513,8 +513,12 @@ blocks/lunt_vga/ladder-dc.md) gave three findings, two in the bench and one in t
        within 3 to 7 %.
      - low
      - None yet. The error makes the switches larger than they need be, never smaller, so no pole or noise share is
-       underestimated. Tables at a smaller VDS and interpolation of ln(R_on) would shrink the switches of codes 7
-       and 8 and change every view after them. Open in signoff/pending as lunt:check:ladder_switch_ron.
+       underestimated. A trial in a copy of the repository took the triode sweep at VDS = 0.1 mV and interpolated
+       ln(R_on) in VGS and VSB. The look-up then came within 1.1 % of the extracted gate at every corner, and the
+       drawn design's predicted loop margins moved by 1.3 deg at most (63.3 to 64.6 deg at ss_cold, code 7). lunt
+       size, however, then chose another candidate (unit 3.0 x 0.5 um, GBW margin 1.3) with every cell resized and
+       the headroom target missed at ss_cold, so the change waits for a sizing pass of its own in which the views
+       and reports are rebuilt. Open in signoff/pending as lunt:check:ladder_switch_ron.
      - blocks/lunt_vga/ladder-dc.md, switch on-resistance at ss_cold; tests/ladder_dc.test, extracted-tt.
    * - K2
      - The off switches' junctions leak into the taps and into sum at 125 C. A single DC point read code 0's ratio
