@@ -85,11 +85,15 @@ Design review of the plan
    * - B1
      - Loop phase margin at code 0, ff_cold, about 39 deg with the input pole.
      - high
-     - Equation 7 of lunt size takes beta(s) with the input pole, the switch and a feedback capacitor a code; codes 0
-       to 7 get one, and the capacitor's load on the output moves p2. The loop bench of lunt_vga is open
-       (lunt:part:bench_loop).
-     - The sizing log, equation 7 (least 69.8 deg, code 0, ff_hot); blocks/lunt_vga/sizing-check.md, benches/ota_loop.sp
-       at code 0 on the extracted cells (63.3 to 75.3 deg, 5 to 8 % under the prediction).
+     - Equation 7 of lunt size takes beta(s) with the input pole, the switch and a feedback capacitor a code, straight
+       at lunt_ota's input. Codes 0 to 6 get one, and the capacitor's load on the output moves p2. The drawn
+       lunt_ladder connects each capacitor from its tap to out, so that the selected tap's gate lies between it and
+       lunt_ota's input capacitance. The assembled cells therefore fail the margin at the low codes at ss_cold and
+       ss_hot and at code 1 at tt, sf and fs. The row stays open in signoff/pending (vga:spec:loop_phase_margin), as
+       does the loop bench (lunt:part:bench_loop).
+     - The sizing log, equation 7 (least 63.3 deg, code 7, ss_cold). blocks/lunt_vga/sizing-check.md, benches/ota_loop.sp
+       at code 0 on the extracted lunt_ota and lunt_cmfb with ideal resistors and Cf and no gate (72.4 to 85.3 deg,
+       2 % under the prediction). No run of the project covers the assembled cells.
    * - B2
      - Input noise at ss_hot about 21.9 nV/rtHz with the switches' share.
      - high
@@ -305,10 +309,15 @@ Runs of the hand-sized cells
    * - D2
      - Gain error -0.562 dB and bandwidth 2.77 MHz at ss_hot.
      - high
-     - Equations 3 and 12: the GBW is sized at the worst corner with a margin, and the taps are pre-corrected by the
-       loop-gain loss at tt. The remaining spread is -0.197 dB at ss_hot against the 0.15 dB target.
-     - blocks/lunt_vga/sizing-check.md: bandwidth 5.69 to 15.45 MHz; the loss against R_f / R_a within 0.013 dB of
-       the prediction at code 8.
+     - Equations 3 and 12 size the GBW at the worst corner with a margin and pre-correct the taps by the loop-gain
+       loss at tt. The predicted gain error is -0.319 dB at code 8, ss_hot, against the 0.15 dB target. Equation 3
+       takes no feedback capacitor at code 8, but the drawn lunt_ladder keeps CF0 to CF6 from their taps to out at
+       every code, where they shunt the feedback string. The assembled cells therefore fail the bandwidth at every
+       corner, and the row stays open in signoff/pending (vga:spec:bandwidth).
+     - The sizing log, equation 3 (6.61 MHz at ss_hot). blocks/lunt_vga/sizing-check.md, on the extracted lunt_ota and
+       lunt_cmfb with ideal code-8 resistors and no ladder, gives a bandwidth of 6.35 to 16.9 MHz and the loss
+       against R_f / R_a within 0.014 dB of the prediction at code 8. No run of the project covers the assembled
+       cells.
    * - D3
      - The tail M5 kept 20.5 mV of headroom at ss_hot.
      - medium
@@ -534,3 +543,22 @@ blocks/lunt_vga/ladder-dc.md) gave three findings, two in the bench and one in t
      - The deck sets reltol 1e-6, vntol 1e-10 and abstol 1e-14 and injects +-0.2 uA, which reads within 0.1 % of
        +-0.05 uA.
      - blocks/lunt_vga/ladder-dc.md: the seven codes with one switch size agree within 0.1 % at every corner.
+
+Review of the documents against the assembled cells
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - A1
+     - The documents gave the bandwidth and loop margin rows, which the assembled cells fail, as unmeasured, and
+       never said where gains are taken.
+     - low
+     - They say so, and the datasheet's inputs give R_a(k).
+     - Documents only, no test.

@@ -1891,7 +1891,7 @@ proc lunt::topology::fd_miller::sizes_json {sheet d ev rows} {
         taps [list array $taps] \
         switches [list array $switches] \
         feedback_caps [list array $caps] \
-        about {string "Design values of lunt_ladder, whose devices are cells.lunt_ladder: N units a side from input to output, tap n_k counted from the input; switch k a transmission gate of NMOS and PMOS widths at L 0.13 um; Cf(k) a square cmim side in um from the output to the OTA's input, 0 for none."}]
+        about {string "Design values of lunt_ladder, whose devices are cells.lunt_ladder: N units a side from input to output, tap n_k counted from the input; switch k a transmission gate of NMOS and PMOS widths at L 0.13 um; Cf(k) a square cmim side in um from the output to tap n_k, 0 for none."}]
     set unmet [expr {[dict exists $d unmet] ? [dict get $d unmet] : {}}]
     set verdicts {}
     foreach r $rows {

@@ -11,7 +11,7 @@ T {lunt_ladder: tapped rppd gain ladder of one side of lunt_vga (topology fd_mil
 T {A string of identical unit rppd runs from in to out. Each of the ten segments is one vector instance of the unit,
 its units chained over a bus named after it (R8[n-1:0] over r8[n-2:0]), so that its unit count is the vector's length.
 The tap of code k reaches the OTA's input sum through a transmission gate (MNk gate selk, MPk gate selbk) that
-carries no DC current. CFk runs from out to tapk and is switched in with its tap.
+carries no DC current. CFk runs from out to tapk and stays connected at every code, since only the tap's gate is switched.
 Each CFk is marked lunt_optional=true, so that lunt schematic leaves out a cap the sizes do not list.
 Drawn as the template lunt/topology/fd_miller/lunt_ladder.sch, whose sizes and vector lengths are placeholders;
 lunt schematic writes the lengths and the buses from the counts of the sizes file.

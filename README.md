@@ -4,7 +4,9 @@ Lunt is a sizing tool for baseband gain blocks on IHP SG13G2, 1.2 V CMOS, writte
 It reads a CACE datasheet, builds its own gm/ID tables with ngspice, solves a topology's design
 equations, writes the sizes into xschem schematics and measures every row of the specification.
 
-Its proof block is lunt_vga: the programmable-gain IF amplifier of an FMCW radar receiver.
+Its proof block is lunt_vga: the programmable-gain IF amplifier of an FMCW radar receiver. The list below gives
+the specification's limits, not the block's figures. The cells as drawn miss the bandwidth limit at every corner,
+and the row is open in signoff/pending.
 - Gain: 0 to 24 dB in 3 dB steps, codes 0 to 8 of a 4-bit code; codes 9 to 15 give 24 dB.
 - Bandwidth: at least 3 MHz; input noise: at most 20 nV/rtHz at 100 kHz; supply current: at most 1.5 mA.
 - Ports: vinp vinn voutp voutn vcm iref g0 g1 g2 g3 vdd vss.

@@ -1,4 +1,4 @@
-<!-- written by lunt size from blocks/lunt_vga/datasheet.yaml (sha256 8bc622ed8f9df0e4f1b226f567c93948f633beb930e23ac47fd9e14dfea7fd23); do not edit -->
+<!-- written by lunt size from blocks/lunt_vga/datasheet.yaml (sha256 1aaf48b2f600a6dcee07fb1b71d4bd2d90029be61cc55251873b6ecffd4dceaa); do not edit -->
 
 # Sizing log of lunt_vga (topology fd_miller)
 
