@@ -54,9 +54,12 @@ build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice signoff/vga.toml
 # The project's own layout rules: every MOS device inside one ptap1 guard ring tied to vss (rules/guard_ring.py), and
 # a dummy unit tied to vss at both ends of every row of the ladder (rules/ladder_dummies.py). LVS merges the ladder's
 # series units and lets 1 % pass, so rules/ladder_string.py counts them one by one in the extracted netlist.
+# rules/wide_line_space.py checks the kit's space beside a wide metal line (M1.e, M1.f, Mn.e, Mn.f), which the
+# kit's deck passes when both lines are wide.
 rules: layout extract
 	mkdir -p build/tmp/rules
 	for cell in $(CELLS); do TMPDIR=$(CURDIR)/build/tmp/rules klayout -zz -r rules/guard_ring.py -rd gds=build/gds/$$cell.gds -rd cell=$$cell || exit 1; done
+	for cell in $(CELLS); do TMPDIR=$(CURDIR)/build/tmp/rules klayout -zz -r rules/wide_line_space.py -rd gds=build/gds/$$cell.gds -rd cell=$$cell || exit 1; done
 	TMPDIR=$(CURDIR)/build/tmp/rules klayout -zz -r rules/ladder_dummies.py -rd gds=build/gds/lunt_ladder.gds -rd cell=lunt_ladder
 	python3 rules/ladder_string.py build/extracted/lunt_ladder.spice $(SIZES)
 

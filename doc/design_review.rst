@@ -562,3 +562,34 @@ Review of the documents against the assembled cells
      - low
      - They say so, and the datasheet's inputs give R_a(k).
      - Documents only, no test.
+
+Review of the layouts against the kit's rules
+---------------------------------------------
+
+A run of KLayout on the layouts of commit 68fd384, outside the sign-off, found the finding below. The sign-off's
+drc check had passed the same layouts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - W1
+     - vga:drc:lunt_ota/M5.e. In plan "side" lunt_ota drew the 1.46 um Metal5 pad of each output stack 0.21 um
+       from the Miller capacitor's bottom plate over a run of 1.46 um, at (-17.335, 36.485) and (17.335, 36.485).
+       Beside a line wider than 0.39 um Metal5 needs 0.24 um. The kit's KLayout deck, run whole but for density on
+       the same GDS, passed it too. Its Mn.e check is a shielded separation between the metal and its wide part,
+       and the near edge of a second wide line shields the pair, so two lines both wider than the rule's width
+       pass at any space that Mn.b allows.
+     - high
+     - The stack's pad keeps 0.27 um from the plate, as in plan "top". rules/wide_line_space.py checks M1.e, M1.f,
+       Mn.e and Mn.f on Metal1 to Metal5 with shielding off, and ``make rules`` runs it on the four cells in CI.
+       The kit's deck is not the project's to change.
+     - tests/wide_line_space.test, a case just past and one at each limit of M5.e, M5.f and M1.e, and one just
+       past M2.e, M3.e and M4.e. tests/layout.test,
+       layout-pad-beside-plate, where the planted fault tests/cases/lunt_ota-pad-beside-plate.patch gives 0.210 um
+       at both plates as the script's arithmetic does, and layout-*-wide-line-space on five sizes files.

@@ -634,7 +634,36 @@ foreach {case sizes} [list small $small large $large sizer $sizer upper $upper c
             list $status [regexp "^guard_ring: $cell: PASS" [lindex [split $output \n] end]]
         }
     } -result {{0 1} {0 1}}
+
+    test layout-$case-wide-line-space "rules/wide_line_space.py passes both cells ($named)" -body {
+        lmap cell {lunt_ota lunt_cmfb} {
+            lassign [run $tmp/ws $python [file join $root rules wide_line_space.py] [file join $gds($case) $cell.gds] $cell] status output
+            list $status [regexp "^wide_line_space: $cell: PASS" [lindex [split $output \n] end]]
+        }
+    } -result {{0 1} {0 1}}
 }
+
+# ---------------------------------------------------------------- the output stack's pad beside the plate
+
+# The planted fault on the committed sizes, whose lunt_ota takes plan "side". By the script's arithmetic the
+# plate's Metal5 edge lies 0.6 um and the pad's 1.54 - 0.73 um from the MIM's inner edge, 0.21 um apart over the
+# pad's 1.46 um, at both plates and mirrored about the axis.
+set pad_dir [project pad-beside-plate]
+set pad_patch [file join $root tests cases lunt_ota-pad-beside-plate.patch]
+set pad_built [run $tmp/patch-pad patch -p1 -d $pad_dir -i $pad_patch]
+if {[lindex $pad_built 0] eq "0"} {
+    set pad_built [run $pad_dir/tmp make -C $pad_dir SIZES=$committed build/gds/lunt_ota.gds]
+}
+
+test layout-pad-beside-plate "the copy with the output stack's Metal5 pad 0.21 um from the plate fails M5.e at both plates (blocks/lunt_vga/sizes.json)" -body {
+    if {[lindex $pad_built 0] ne "0"} { error "the copy was not built: [lindex $pad_built 1]" }
+    lassign [run $tmp/ws $python [file join $root rules wide_line_space.py] [file join $pad_dir build gds lunt_ota.gds] lunt_ota] \
+        status output
+    set found [regexp -all -inline -line {M5\.e: ([0-9.]+) um apart over a run of ([0-9.]+) um, at \((-?[0-9.]+), (-?[0-9.]+)\) um} $output]
+    set spaces [lmap {- apart run x y} $found { list $apart $run }]
+    set mirrored [expr {[llength $found] == 10 && [lindex $found 3] == -[lindex $found 8] && [lindex $found 4] == [lindex $found 9]}]
+    list $status $spaces $mirrored [lindex [split $output \n] end]
+} -result {1 {{0.210 1.460} {0.210 1.460}} 1 {wide_line_space: lunt_ota: FAIL, 2 findings}}
 
 # ---------------------------------------------------------------- wires moved
 

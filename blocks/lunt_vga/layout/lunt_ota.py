@@ -202,7 +202,9 @@ def band_plan(s, plan, rows, y):
         g["cap_x"] = -inner - cw
         g["y_r"] = y + 1.2
         g["y_o"] = g["cap_y"] + 1.6 + 0.25 * (cw - 3.2)
-        g["x_tab"] = -inner + 1.54
+        # The stack's 1.46 um Metal5 pad keeps 0.27 um from the plate's Metal5, as in plan "top". Beside a line
+        # wider than 0.39 um, Metal5 needs 0.24 um (Mn.e) and not the 0.21 um of Mn.b.
+        g["x_tab"] = -inner + 1.6
         g["inside"] = (-inner - 2.0, g["y_o"])
         g["x_z"] = -(inner - 1.2)
         g["y_zc"] = g["cap_y"] + 1.6 + 0.75 * (cw - 3.2)
