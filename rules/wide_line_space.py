@@ -32,7 +32,7 @@ def check(layout, cell, name):
         wide = metal.sized(-half).sized(half)
 
         # Shielding is off. With it on, the near edge of a second wide line, which lies on both layers, shields
-        # the pair, so two lines both wider than the width pass at any space above Mn.b.
+        # the pair, so that two lines both wider than the width pass this rule at any space.
         pairs = metal.separation_check(wide, round(space / dbu), False, pya.Metrics.Euclidian, None,
                                        round(run_length / dbu) + 1, None, False)
 
