@@ -22,10 +22,9 @@ def check(layout, cell, name):
     """The findings, one string each, and the number of rules held."""
     dbu = layout.dbu
     findings = []
-    shapes = 0
+    metals = {layer: region(layout, cell, layer) for _, layer, _, _, _ in RULES}
     for rule, layer, space, width, run_length in RULES:
-        metal = region(layout, cell, layer)
-        shapes += metal.count()
+        metal = metals[layer]
 
         # wide lines as the kit's deck derives them
         half = round(width / 2 / dbu)
@@ -47,7 +46,7 @@ def check(layout, cell, name):
             findings.append(f"{rule}: {pair.distance() * dbu:.3f} um apart over a run of {overlap * dbu:.3f} um, "
                             f"at ({centre.x * dbu:.3f}, {centre.y * dbu:.3f}) um; beside a line wider than "
                             f"{width:g} um over a run of more than {run_length:g} um the space must be {space:g} um")
-    if not shapes:
+    if all(metal.is_empty() for metal in metals.values()):
         return [f"no shape on Metal1 to Metal5 in cell {name}"], 0
     return findings, len(RULES)
 
